@@ -19,9 +19,9 @@ xdut inp inn out out atb iref mode settle short_en inject_en monitor_en vdd 0 ch
 * MEASUREMENTS
 .control
 ac lin 1 50 50
-wrdata differential.txt v(out)
+wrdata differential.txt v(out) v(ep)-v(en)
 alter vn acphase = 0
 ac lin 1 50 50
-wrdata common.txt v(out)
+wrdata common.txt v(out) (v(ep)+v(en))/2
 .endc
 .end

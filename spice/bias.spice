@@ -8,7 +8,8 @@ cwir iref vss 20f
 
 * MODE GATE
 * Settle forces the low-power currents. The settle loop has unity feedback through the switch and the
-* input capacitance, and only the lower gain-bandwidth keeps it stable.
+* input capacitance, and only the lower gain-bandwidth keeps it stable. The settle switches open
+* tens of microseconds after settle falls, once the wide-band currents are back.
 xgi1 modeb mode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xgi2 modeb mode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xgp1 gx modeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
@@ -32,41 +33,52 @@ xu4b vpf rg iref vdd vdd vss biasunit
 xu4c vpf rg iref vdd vdd vss biasunit
 
 * TAIL REFERENCE
-xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
 
 * PMOS CASCODE BIAS
-* 90k keeps 0.135 V across the mirror, all that is left at ff_hot under the output device's gate.
-* The diode runs at the geometric mean of the two modes' current densities, so the mirror and its
-* cascode share the error of either mode.
-xrcp vdd tp vss sky130_fd_pr__res_high_po_0p35 l=90
-xmcp vcp vcp tp vdd sky130_fd_pr__pfet_01v8_lvt w=28 l=2 as=8.12 ad=8.12 ps=56.58 pd=56.58
+* 140k keeps about 0.2 V across the mirror. The diode runs at the geometric mean of the two modes'
+* current densities, so the mirror and its cascode share the error of either mode.
+xrcp vdd tp vss sky130_fd_pr__res_high_po_0p35 l=140
+xmcp vcp vcp tp vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=2 as=32.48 ad=32.48 ps=224.6 pd=224.6
 
 * CLASS-AB PMOS REPLICA
 * own well on the upper device to avoid body effect, which the stack cannot afford at ss_cold
-xmrpo ap1 ap1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xmrabp vabp vabp ap1 ap1 sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* the same length as the class-AB control devices, so both see the same barrier lowering
+xmrpo ap1 ap1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmrabp vabp vabp ap1 ap1 sky130_fd_pr__pfet_01v8_lvt w=96 l=3 as=27.84 ad=27.84 ps=192.6 pd=192.6
 
 * SCALED PMOS BRANCHES
-xmq4 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmq6 vabn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 as=4.64 ad=4.64 ps=32.58 pd=32.58
+* Each copy of the tail device works into an input-pair device with its gate on vcm, so its drain
+* sits where the tail does in both modes. The folded branch carries the small difference of sink
+* and pair currents, and the few percent that drain voltage added to these copies moved it by 15%.
+xmq4 q4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xmq4c vbn vcm q4 q4 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
+xmq6 q6 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xmq6c vabn vcm q6 q6 sky130_fd_pr__pfet_01v8_lvt w=40 l=1 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
 * FIXED PMOS BRANCH
 xmpf vpf vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xmq5 vcn vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmq5 rcn vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * SINK REFERENCE
-xmbn vbn vbn sn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=16 as=13.92 ad=13.92 ps=96.58 pd=96.58
+* wide-swing: the two cascode units match xmc1 and xmc2 at the folded-branch current, so the
+* reference drain sits at the fold node and the sinks copy it at their own vds
+xmbnc1 vbn vcn bnd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmbnc2 vbn vcn bnd vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmbn bnd vbn sn vss sky130_fd_pr__nfet_01v8_lvt w=48 l=16 as=13.92 ad=13.92 ps=96.58 pd=96.58
 xrbn sn vss vss sky130_fd_pr__res_high_po_0p35 l=50
 
 * NMOS CASCODE BIAS
-* 150k puts the fold nodes 0.22 V up, the sinks' headroom; the diode runs at the geometric mean
-* of the two modes' current densities, like the PMOS cascode bias
-xmcn vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=7 l=2 as=2.03 ad=2.03 ps=14.58 pd=14.58
-xrcn rcn vss vss sky130_fd_pr__res_high_po_0p35 l=150
+* The diode matches xmc1 and xmc2 at the folded-branch current in either mode, so the fold nodes
+* sit at rcn. 110k carries the fixed branch, 0.165 V of sink headroom, and half a scaled unit,
+* which follows the drop across the sinks' degeneration from mode to mode.
+xmq7 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 as=4.64 ad=4.64 ps=32.58 pd=32.58
+xmcn vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xrcn rcn vss vss sky130_fd_pr__res_high_po_0p35 l=110
 
 * CLASS-AB NMOS REPLICA
-xmrabn vabn vabn an1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 as=4.64 ad=4.64 ps=32.58 pd=32.58
-xmrno an1 an1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmrabn vabn vabn an1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=3 as=27.84 ad=27.84 ps=192.6 pd=192.6
+xmrno an1 an1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * VCM AND PSEUDO-RESISTOR GATE DIVIDER
 * 22 units of 100k; vpr sits at 16/22 of vdd, about 0.4 V above vcm

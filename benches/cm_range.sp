@@ -1,0 +1,32 @@
+Common-mode rejection with 100 mV of 50 Hz on both electrodes, whole channel in the time domain
+* MODELS AND CELLS
+.include ../spice/biopreamp.spice
+.include channel_powered.inc
+
+* LOGIC INPUTS
+vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
+vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
+vclksrc clksrc 0 pwl(0 0 1 0)
+vdatasrc datasrc 0 pwl(0 0 1 0)
+
+* ELECTRODES
+* 100 mV peak of common mode at 50 Hz and a 1 mV-peak differential reference at 75 Hz, so that a
+* 40 ms window holds whole periods of both
+vcommon common half sin(0 100m 50)
+vp ep common sin(0 0.5m 75)
+vn en common sin(0 -0.5m 75)
+rep ep inp 10k
+cep ep inp 47n
+ren en inn 10k
+cen en inn 47n
+
+* MEASUREMENTS
+* fitted over 10 to 50 ms, well after the settle pulse
+.save v(out) v(half) v(common) v(ep) v(en)
+.control
+set wr_singlescale
+tran 20u 50m 0 20u
+linearize v(out) v(half) v(common) v(ep) v(en)
+wrdata cm_range.txt v(common)-v(half) v(ep)-v(en) v(out)-v(half)
+.endc
+.end

@@ -1,0 +1,32 @@
+Linearity of the whole channel with a 5 mV-peak differential sine at 40 Hz
+* MODELS AND CELLS
+.include ../spice/biopreamp.spice
+.include channel_powered.inc
+
+* LOGIC INPUTS
+vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
+vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
+vclksrc clksrc 0 pwl(0 0 1 0)
+vdatasrc datasrc 0 pwl(0 0 1 0)
+
+* ELECTRODES
+* 5 mV peak differential from 10 ms, on the common mode
+vp ep half sin(0 2.5m 40 10m)
+vn en half sin(0 -2.5m 40 10m)
+rep ep inp 10k
+cep ep inp 47n
+ren en inn 10k
+cen en inn 47n
+
+* MEASUREMENTS
+* The baseline is the mean of out over 5 to 10 ms. The sine runs 125 ms, in which the first
+* channel's walk reached its size, and distortion and the mean are taken over its last two
+* periods, 85 to 135 ms.
+.save v(out)
+.control
+set wr_singlescale
+tran 20u 135m 0 20u
+linearize v(out)
+wrdata linearity.txt v(out)
+.endc
+.end

@@ -1,0 +1,30 @@
+Recovery of the whole channel from a 5 mV, 2 ms differential pulse
+* MODELS AND CELLS
+.include ../spice/biopreamp.spice
+.include channel_powered.inc
+
+* LOGIC INPUTS
+vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
+vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
+vclksrc clksrc 0 pwl(0 0 1 0)
+vdatasrc datasrc 0 pwl(0 0 1 0)
+
+* ELECTRODES
+* 5 mV differential from 10 to 12 ms, on the common mode
+vp ep half pwl(0 0 10m 0 10.01m 2.5m 12m 2.5m 12.01m 0)
+vn en half pwl(0 0 10m 0 10.01m -2.5m 12m -2.5m 12.01m 0)
+rep ep inp 10k
+cep ep inp 47n
+ren en inn 10k
+cen en inn 47n
+
+* MEASUREMENTS
+* baseline over 5 to 10 ms before the pulse and over 57 to 62 ms, the 5 ms ending 50 ms after it
+.save v(out)
+.control
+set wr_singlescale
+tran 10u 62m 0 20u
+linearize v(out)
+wrdata pulse.txt v(out)
+.endc
+.end
