@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 
 export PDK_ROOT
 
-.PHONY: all spice test signoff check typical
+.PHONY: all spice test signoff check typical records
 
 all: spice
 
@@ -36,6 +36,35 @@ check: test signoff
 
 # WHOLE CHANNEL AT THE TYPICAL CORNER
 typical: spice
-	@for bench in ac noise loop cmrr function inject supply; do \
+	@for bench in ac noise loop opamp_loop bias cmrr cm_range function inject supply isolation linearity pulse; do \
 		$(SIGNOFF) sim signoff/biopreamp.toml $$bench --corner tt || exit 1; \
 	done
+
+# RECORDS
+# too long for CI, or tied to the schematic's device names; doc/design_review.rst keeps the figures
+records: spice layout
+	$(SIGNOFF) sim signoff/records/records.toml ac inject loop --corner ss_cold,ff_hot --out build/records/extremes
+	$(SIGNOFF) sim signoff/records/records.toml supply --corner ff_hot_rc_high,ss_cold_rc_low --out build/records/crossings
+	$(SIGNOFF) sim signoff/records/records.toml opamp_op --schematic --corner tt,ss_cold,ff_hot,ff_hot_rc_high,ss_cold_rc_low --at mode=1,0 --out build/records/margins
+
+# OP-AMP LAYOUT
+MAGIC      ?= magic
+MAGICRC    ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout layout-png
+
+layout: build/layout/opamp.gds
+
+# The script writes into the folder it runs in, and an error in it leaves no GDS behind.
+build/layout/opamp.gds: layout/opamp.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/opamp.tcl > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: doc/opamp_layout.png
+
+doc/opamp_layout.png: build/layout/opamp.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
+
+signoff: layout

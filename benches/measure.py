@@ -179,7 +179,14 @@ def phase_margin(freq, loop_gain):
         raise MeasureError("loop gain is zero or undefined somewhere in the sweep")
 
     level = 20 * np.log10(np.abs(loop_gain))
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    # Unwrapped outward from the peak of the loop gain, because below it an
+    # extracted loop's phase can wander by whole turns before the crossing.
+    angle = np.angle(loop_gain)
+    peak = int(np.argmax(level))
+    phase = np.empty_like(angle)
+    phase[peak:] = np.unwrap(angle[peak:])
+    phase[:peak + 1] = np.unwrap(angle[:peak + 1][::-1])[::-1]
+    phase = np.degrees(phase)
     log_freq = np.log10(freq)
 
     crossings = []
@@ -196,6 +203,83 @@ def phase_margin(freq, loop_gain):
             f"loop gain never crosses unity ({level.min():.2f} to {level.max():.2f} dB in the sweep)")
     worst = min(crossings, key=lambda crossing: crossing.margin_deg)
     return LoopMargin(worst.margin_deg, worst.freq_hz, crossings, len(crossings) > 1)
+
+
+# OP-AMP OPEN LOOP
+
+class OpenLoop(NamedTuple):
+    gain_db: float
+    ugf_hz: float
+
+
+# Gain of the op-amp from its own output and input nodes in the voltage-injection
+# run of a Tian probe, so that it carries the load and bias of that state.
+def open_loop_gain(freq, out, inp, inn):
+    freq = np.asarray(freq, dtype=float)
+    out, inp, inn = (np.asarray(value, dtype=complex) for value in (out, inp, inn))
+    if freq.size < 2 or not out.size == inp.size == inn.size == freq.size:
+        raise MeasureError("open-loop gain needs at least two sweep points of out, inp and inn")
+    difference = inp - inn
+    if np.any(difference == 0) or not np.all(np.isfinite(out)):
+        raise MeasureError("the op-amp input difference is zero or undefined somewhere in the sweep")
+
+    level = 20 * np.log10(np.abs(out / difference))
+    below = np.nonzero(level < 0)[0]
+    if not below.size or below[0] == 0:
+        raise MeasureError(f"open-loop gain does not fall through unity in the sweep "
+                           f"({level.min():.2f} to {level.max():.2f} dB)")
+    index = int(below[0]) - 1
+    fraction = level[index] / (level[index] - level[index + 1])
+    log_freq = np.log10(freq[index]) + fraction * (np.log10(freq[index + 1]) - np.log10(freq[index]))
+    return OpenLoop(float(level[0]), float(10 ** log_freq))
+
+
+# SATURATION MARGINS
+
+# The device tables that ngspice's show command writes, a block of columns at a
+# time: a row of device names, a row of models, then a row for each parameter.
+# Names are cut to the column width, so a device is known by the part of its
+# path that survives.
+def read_show(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    devices = {}
+    names = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        tokens = line.split()
+        if not tokens:
+            continue
+        if tokens[0] == "device":
+            names = tokens[1:]
+            for name in names:
+                devices.setdefault(name, {})
+        elif tokens[0] != "model" and names and len(tokens) == len(names) + 1:
+            for name, text in zip(names, tokens[1:]):
+                try:
+                    devices[name][tokens[0]] = float(text)
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: {text!r} of {tokens[0]} is not a number") from None
+    if not devices:
+        raise MeasureError(f"{path}: no device table")
+    return devices
+
+
+# Devices under one instance whose own name starts with one of the prefixes,
+# each with vds less vdsat in V.
+def saturation_margins(devices, instance, prefixes):
+    margins = {}
+    for name, values in devices.items():
+        parts = name.split(".")
+        if len(parts) < 3 or parts[1] != instance:
+            continue
+        own = parts[2]
+        if not any(own.startswith(prefix) for prefix in prefixes):
+            continue
+        if "vds" not in values or "vdsat" not in values:
+            raise MeasureError(f"{name}: vds or vdsat missing from the table")
+        margins[own] = values["vds"] - values["vdsat"]
+    return margins
 
 
 # NOISE
@@ -319,28 +403,38 @@ def _window(time, start, stop, freq):
     return mask
 
 
+# Every sample weighs its share of the time axis, because the simulator
+# crowds steps around edges and a fit should follow time.
+def time_weights(time):
+    weight = np.empty_like(time)
+    steps = np.diff(time)
+    weight[0] = steps[0] / 2
+    weight[-1] = steps[-1] / 2
+    weight[1:-1] = (steps[1:] + steps[:-1]) / 2
+    return weight
+
+
+# Least squares on the columns of a basis, each sample weighted by its time.
+def weighted_fit(time, signal, columns):
+    basis = np.column_stack(columns)
+    root = np.sqrt(time_weights(time))
+    coefficients, *_ = np.linalg.lstsq(basis * root[:, None], signal * root, rcond=None)
+    return coefficients, basis
+
+
 def fit_sine(time, signal, freq):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not strictly increasing")
 
-    # Weight every sample by its share of the time axis, because the
-    # simulator crowds steps around edges and the fit should follow time.
-    weight = np.empty_like(time)
-    steps = np.diff(time)
-    weight[0] = steps[0] / 2
-    weight[-1] = steps[-1] / 2
-    weight[1:-1] = (steps[1:] + steps[:-1]) / 2
-
     omega = 2 * np.pi * freq
     centre = 0.5 * (time[0] + time[-1])
-    basis = np.column_stack([np.cos(omega * time), np.sin(omega * time),
-                             np.ones_like(time), time - centre])
-    root = np.sqrt(weight)
-    coefficients, *_ = np.linalg.lstsq(basis * root[:, None], signal * root, rcond=None)
+    coefficients, basis = weighted_fit(time, signal, [np.cos(omega * time), np.sin(omega * time),
+                                                      np.ones_like(time), time - centre])
     cosine, sine, offset, drift = coefficients
 
+    weight = time_weights(time)
     error = signal - basis @ coefficients
     residual = float(np.sqrt(np.sum(weight * error ** 2) / np.sum(weight)))
     amplitude = float(np.hypot(cosine, sine))
@@ -370,6 +464,53 @@ def cmrr_db(differential_gain, common_gain):
     if differential == 0 or common == 0 or not math.isfinite(differential + common):
         raise MeasureError(f"CMRR undefined for gains {differential_gain} and {common_gain}")
     return 20 * math.log10(differential / common)
+
+
+# COMMON-MODE RANGE
+
+# Amplitudes of several sines fitted together with an offset and a drift, so
+# that each tone is read without leakage from the others.
+def tone_amplitudes(time, signal, freqs):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size or time.size < 2 * len(freqs) + 3:
+        raise MeasureError("too few samples for the tones")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+
+    centre = 0.5 * (time[0] + time[-1])
+    columns = []
+    for freq in freqs:
+        omega = 2 * np.pi * freq
+        columns += [np.cos(omega * time), np.sin(omega * time)]
+    coefficients, _ = weighted_fit(time, signal, columns + [np.ones_like(time), time - centre])
+    return [float(np.hypot(coefficients[2 * index], coefficients[2 * index + 1]))
+            for index in range(len(freqs))]
+
+
+class CommonModeRange(NamedTuple):
+    cmrr_db: float
+    common_gain_db: float
+    differential_gain_db: float
+
+
+def common_mode_range(time, common_in, differential_in, out, common_freq, differential_freq,
+                      start=None, stop=None):
+    if common_freq <= 0 or differential_freq <= 0 or common_freq == differential_freq:
+        raise MeasureError("the two tones need distinct positive frequencies")
+    mask = _window(time, start, stop, min(common_freq, differential_freq))
+    time = np.asarray(time, dtype=float)[mask]
+    freqs = (common_freq, differential_freq)
+    common_amplitude = tone_amplitudes(time, np.asarray(common_in, dtype=float)[mask], freqs)[0]
+    differential_amplitude = tone_amplitudes(time, np.asarray(differential_in, dtype=float)[mask], freqs)[1]
+    out_common, out_differential = tone_amplitudes(time, np.asarray(out, dtype=float)[mask], freqs)
+    if min(common_amplitude, differential_amplitude, out_common, out_differential) <= 0:
+        raise MeasureError("a tone is missing at the input or the output")
+    common_gain = out_common / common_amplitude
+    differential_gain = out_differential / differential_amplitude
+    return CommonModeRange(float(20 * np.log10(differential_gain / common_gain)),
+                           float(20 * np.log10(common_gain)),
+                           float(20 * np.log10(differential_gain)))
 
 
 # WINDOW MEANS AND STEPS
@@ -425,6 +566,149 @@ def ratio_db(top, bottom):
     return 20 * math.log10(abs(top) / abs(bottom))
 
 
+# HARMONIC DISTORTION
+
+class Harmonics(NamedTuple):
+    amplitudes: np.ndarray
+    offset: float
+    start: float
+    stop: float
+
+
+# The window is cut back from its stop to a whole number of periods, so that
+# neither the fit nor a mean over it depends on where the sine phase falls.
+def whole_periods(time, freq, start, stop):
+    time = np.asarray(time, dtype=float)
+    if freq <= 0:
+        raise MeasureError(f"sine frequency {freq:g} Hz is not positive")
+    start = time[0] if start is None else start
+    stop = time[-1] if stop is None else stop
+    tolerance = 1e-9 * (time[-1] - time[0])
+    if start < time[0] - tolerance or stop > time[-1] + tolerance:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} s exceeds the table, {time[0]:g} to {time[-1]:g} s")
+    periods = math.floor((stop - start) * freq + 1e-6)
+    if periods < 1:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds no whole period at {freq:g} Hz")
+    return stop - periods / freq, stop
+
+
+def fit_harmonics(time, signal, freq, count, start=None, stop=None):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    if count < 2:
+        raise MeasureError(f"{count} harmonics leave nothing to set against the fundamental")
+    start, stop = whole_periods(time, freq, start, stop)
+    mask = (time >= start - 1e-12) & (time <= stop + 1e-12)
+    samples_per_period = np.count_nonzero(mask) / ((stop - start) * freq)
+    if samples_per_period < 4 * count:
+        raise MeasureError(f"{samples_per_period:.1f} samples a period cannot resolve "
+                           f"harmonic {count} of {freq:g} Hz")
+    time = time[mask]
+    signal = signal[mask]
+
+    # a drift term, so that a settling mean does not leak into the harmonics
+    omega = 2 * np.pi * freq
+    centre = 0.5 * (time[0] + time[-1])
+    columns = [np.ones_like(time), time - centre]
+    for order in range(1, count + 1):
+        columns += [np.cos(order * omega * time), np.sin(order * omega * time)]
+    coefficients, _ = weighted_fit(time, signal, columns)
+    pairs = coefficients[2:].reshape(count, 2)
+    return Harmonics(np.hypot(pairs[:, 0], pairs[:, 1]), float(coefficients[0]),
+                     float(start), float(stop))
+
+
+def thd_pct(amplitudes):
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.size < 2 or not np.all(np.isfinite(amplitudes)):
+        raise MeasureError("distortion needs a fundamental and at least one harmonic")
+    if amplitudes[0] <= 0:
+        raise MeasureError("no fundamental found")
+    return float(100 * np.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+# PULSE RECOVERY
+
+# The sample in the window farthest from the baseline, less the baseline, so
+# that the sign tells which way the pulse went.
+def peak_excursion(time, signal, start, stop, baseline):
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size != signal.size:
+        raise MeasureError("time and signal differ in length")
+    if not start < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
+    excursion = signal[inside] - baseline
+    return float(excursion[np.argmax(np.abs(excursion))])
+
+
+# CURRENTS BY CONNECTION
+
+# Roles of the MOS devices of one subcircuit, found by their nets, so that a
+# schematic and its extraction (whose devices are renumbered) read alike:
+# tail (gate on vbp), output_p and output_n (a terminal on out, gate on a or b).
+def device_roles(path, subckt):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    roles = {}
+    inside = False
+    for line in lines:
+        tokens = line.lower().split()
+        if not tokens:
+            continue
+        if tokens[0] == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == subckt.lower()
+            continue
+        if tokens[0] == ".ends":
+            inside = False
+            continue
+        if not inside or tokens[0][0] not in "xm" or len(tokens) < 6:
+            continue
+        drain, gate, source, _bulk, model = tokens[1:6]
+        if "fet" not in model:
+            continue
+        if gate == "vbp":
+            roles[tokens[0]] = "tail"
+        elif "out" in (drain, source) and gate in ("a", "b"):
+            roles[tokens[0]] = "output_p" if "pfet" in model else "output_n"
+    if not roles:
+        raise MeasureError(f"{path}: no tail or output device in subcircuit {subckt}")
+    return roles
+
+
+def role_currents(devices, roles, instance):
+    totals = dict.fromkeys(("tail", "output_p", "output_n"), 0.0)
+    found = dict.fromkeys(totals, 0)
+    for name, values in devices.items():
+        parts = name.lower().split(".")
+        if len(parts) < 3 or parts[1] != instance.lower() or parts[2] not in roles:
+            continue
+        if "id" not in values:
+            raise MeasureError(f"{name}: no drain current in the device table")
+        role = roles[parts[2]]
+        totals[role] += abs(values["id"])
+        found[role] += 1
+    missing = [role for role, count in found.items() if count == 0]
+    if missing:
+        raise MeasureError(f"no {', '.join(missing)} device of {instance} in the device table")
+    # the mean of the two output devices, so that a load current does not count
+    return totals["tail"], 0.5 * (totals["output_p"] + totals["output_n"])
+
+
 # COMMAND LINE
 
 def _label(name, suffix):
@@ -463,6 +747,70 @@ def _tian(args):
     return figures
 
 
+def _opamp(args):
+    if len(args.files) % 2:
+        raise MeasureError("tables come in pairs, a Tian table and a gain table for each state")
+    pairs = list(zip(args.files[0::2], args.files[1::2]))
+    if len(args.name) != len(pairs):
+        raise MeasureError(f"{len(pairs)} states but {len(args.name)} names")
+    figures = []
+    margins = []
+    for (tian_path, gain_path), name in zip(pairs, args.name):
+        freq, vectors = read_wrdata(tian_path, "cccc")
+        keep = freq >= args.loop_start
+        if np.count_nonzero(keep) < 2:
+            raise MeasureError(f"{tian_path}: fewer than two points from {args.loop_start:g} Hz")
+        loop_gain = tian_loop_gain(*(vector[keep] for vector in vectors))
+        if loop_gain[0].real <= 0:
+            raise MeasureError(f"{tian_path}: loop gain at {freq[keep][0]:g} Hz is not positive, "
+                               "the feedback is not negative")
+        margin = phase_margin(freq[keep], loop_gain)
+        gain_freq, (out, inp, inn) = read_wrdata(gain_path, "ccc")
+        open_loop = open_loop_gain(gain_freq, out, inp, inn)
+        margins.append(margin.pm_deg)
+        figures += [(f"pm_{name}_deg", margin.pm_deg),
+                    (f"fc_{name}_hz", margin.fc_hz),
+                    (f"crossings_{name}", len(margin.crossings)),
+                    (f"gain_{name}_db", open_loop.gain_db),
+                    (f"ugf_{name}_hz", open_loop.ugf_hz)]
+    figures.append(("pm_deg", min(margins)))
+    return figures
+
+
+def _saturation(args):
+    devices = read_show(args.file)
+    figures = []
+    worst = None
+    groups = [(group, True) for group in args.group] + [(group, False) for group in args.edge or []]
+    for (name, *prefixes), counted in groups:
+        margins = saturation_margins(devices, args.instance, prefixes)
+        if not margins:
+            raise MeasureError(f"group {name}: no device of {' '.join(prefixes)} under {args.instance}")
+        device = min(margins, key=margins.get)
+        figures.append((f"sat_{name}_mv", 1e3 * margins[device]))
+        args.notes.append(f"{name}: least margin in {device}")
+        if counted and (worst is None or margins[device] < worst[1]):
+            worst = (device, margins[device])
+    figures.append(("sat_min_mv", 1e3 * worst[1]))
+    args.notes.append(f"least margin of all: {worst[0]}")
+    return figures
+
+
+def _ratio(args):
+    roles = device_roles(args.netlist, args.subckt)
+    tail_wb, output_wb = role_currents(read_show(args.wide), roles, args.instance)
+    tail_lp, output_lp = role_currents(read_show(args.low), roles, args.instance)
+    for name, value in (("tail_lp", tail_lp), ("output_lp", output_lp)):
+        if value == 0:
+            raise MeasureError(f"{name} current is zero")
+    tail_ratio = tail_wb / tail_lp
+    output_ratio = output_wb / output_lp
+    return [("tail_wb_ua", 1e6 * tail_wb), ("tail_lp_ua", 1e6 * tail_lp),
+            ("output_wb_ua", 1e6 * output_wb), ("output_lp_ua", 1e6 * output_lp),
+            ("tail_ratio", tail_ratio), ("output_ratio", output_ratio),
+            ("ratio_mismatch_pct", 100 * abs(output_ratio / tail_ratio - 1))]
+
+
 def _noise(args):
     freq, (density,) = read_wrdata(args.file, "r")
     band = args.band or (freq[0], freq[-1])
@@ -482,12 +830,27 @@ def _sine(args):
             (_label(args.name, "residual_pct"), 100 * max(result.residual_in, result.residual_out))]
 
 
+# Each run's table holds the output and then the input that drove it, so the
+# two gains are normalised by their own drive.
 def _cmrr(args):
-    _, (differential,) = read_wrdata(args.differential, "c")
-    _, (common,) = read_wrdata(args.common, "c")
-    if differential.size != 1 or common.size != 1:
-        raise MeasureError("CMRR takes one frequency point from each run")
-    return [(_label(args.name, "db"), cmrr_db(differential[0], common[0]))]
+    gains = []
+    for path in (args.differential, args.common):
+        _, (output, drive) = read_wrdata(path, "cc")
+        if output.size != 1:
+            raise MeasureError(f"{path}: CMRR takes one frequency point from each run")
+        if drive[0] == 0:
+            raise MeasureError(f"{path}: the input of the run is zero")
+        gains.append(output[0] / drive[0])
+    return [(_label(args.name, "db"), cmrr_db(*gains))]
+
+
+def _cm_range(args):
+    time, (common_in, differential_in, out) = read_wrdata(args.file, "rrr")
+    result = common_mode_range(time, common_in, differential_in, out, args.common_freq,
+                               args.differential_freq, args.start, args.stop)
+    return [(_label(args.name, "cmrr_db"), result.cmrr_db),
+            (_label(args.name, "common_gain_db"), result.common_gain_db),
+            (_label(args.name, "differential_gain_db"), result.differential_gain_db)]
 
 
 def _bounds(name, texts):
@@ -497,13 +860,17 @@ def _bounds(name, texts):
         raise MeasureError(f"window of {name}: {' '.join(texts)} are not times in s") from None
 
 
-def _steps(args):
-    if not args.level and not args.step:
-        raise MeasureError("nothing to measure, give --level or --step")
+def _column(args):
     time, signals = read_signals(args.file)
     if not 1 <= args.column <= len(signals):
         raise MeasureError(f"{args.file}: no signal column {args.column}, it holds {len(signals)}")
-    signal = signals[args.column - 1]
+    return time, signals[args.column - 1]
+
+
+def _steps(args):
+    if not args.level and not args.step:
+        raise MeasureError("nothing to measure, give --level or --step")
+    time, signal = _column(args)
 
     values = {}
     for name, *texts in args.level or []:
@@ -526,6 +893,30 @@ def _steps(args):
     return figures
 
 
+def _distortion(args):
+    time, signal = _column(args)
+    result = fit_harmonics(time, signal, args.freq, args.harmonics, args.start, args.stop)
+    figures = [(_label(args.name, "thd_pct"), thd_pct(result.amplitudes)),
+               (_label(args.name, "fundamental_v"), float(result.amplitudes[0]))]
+    if args.baseline:
+        before = window_mean(time, signal, *args.baseline)
+        after = window_mean(time, signal, result.start, result.stop)
+        figures.append((_label(args.name, "mean_shift_mv"), abs(after - before) * 1e3))
+    return figures
+
+
+def _pulse(args):
+    time, signal = _column(args)
+    if args.gain == 0 or not math.isfinite(args.gain):
+        raise MeasureError(f"gain {args.gain:g} cannot refer the baseline to the input")
+    if args.before[1] > args.during[0] or args.during[1] > args.after[0]:
+        raise MeasureError("windows must run before, during, then after the pulse")
+    before = window_mean(time, signal, *args.before)
+    shift = step_height(time, signal, args.before, args.after)
+    return [(_label(args.name, "baseline_uv"), abs(shift / args.gain) * 1e6),
+            (_label(args.name, "peak_v"), peak_excursion(time, signal, *args.during, before))]
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="measure.py",
                                      description="Figures from ngspice wrdata tables.")
@@ -542,6 +933,31 @@ def _parser():
     tian.add_argument("--delta", help="name of the margin difference of the first two tables")
     tian.set_defaults(run=_tian)
 
+    opamp = kinds.add_parser("opamp", help="phase margin, open-loop gain and unity-gain frequency of the op-amp")
+    opamp.add_argument("files", nargs="+", metavar="file",
+                       help="a Tian table (v and i of both runs) and a gain table (out, inp, inn) for each state")
+    opamp.add_argument("--name", nargs="+", required=True, help="one name a state")
+    opamp.add_argument("--loop-start", type=float, default=1.0,
+                       help="lowest frequency of the loop gain in Hz, above the pseudo-resistor corner")
+    opamp.set_defaults(run=_opamp)
+
+    saturation = kinds.add_parser("saturation", help="least vds less vdsat of groups of devices in mV")
+    saturation.add_argument("file", help="device table written by ngspice's show")
+    saturation.add_argument("--instance", required=True, help="instance whose devices are judged")
+    saturation.add_argument("--group", nargs="+", action="append", required=True, metavar="NAME_AND_PREFIXES",
+                            help="a figure name, then the device name prefixes of the group")
+    saturation.add_argument("--edge", nargs="+", action="append", metavar="NAME_AND_PREFIXES",
+                            help="a group printed on its own and left out of the least margin")
+    saturation.set_defaults(run=_saturation)
+
+    ratio = kinds.add_parser("ratio", help="tail and output-stage currents in both modes and their ratios")
+    ratio.add_argument("netlist", help="netlist that holds the subcircuit as simulated")
+    ratio.add_argument("wide", help="device table written by ngspice's show, wide-band mode")
+    ratio.add_argument("low", help="device table written by ngspice's show, low-power mode")
+    ratio.add_argument("--subckt", default="opamp")
+    ratio.add_argument("--instance", required=True, help="instance of the subcircuit in the deck")
+    ratio.set_defaults(run=_ratio)
+
     noise = kinds.add_parser("noise", help="integrated input-referred noise in uVrms")
     noise.add_argument("file")
     noise.add_argument("--band", nargs=2, type=float, metavar=("F_START", "F_STOP"),
@@ -551,7 +967,8 @@ def _parser():
     noise.add_argument("--name", default="noise", help="leading part of every figure name")
     noise.set_defaults(run=_noise)
 
-    cmrr = kinds.add_parser("cmrr", help="common-mode rejection from a differential and a common-mode run")
+    cmrr = kinds.add_parser("cmrr", help="common-mode rejection from a differential and a common-mode run, "
+                                         "each table holding the output and the input")
     cmrr.add_argument("differential")
     cmrr.add_argument("common")
     cmrr.add_argument("--name", default="cmrr", help="leading part of every figure name")
@@ -564,6 +981,15 @@ def _parser():
     sine.add_argument("--stop", type=float, help="window stop in s")
     sine.add_argument("--name", default="gain", help="leading part of every figure name")
     sine.set_defaults(run=_sine)
+
+    cm_range = kinds.add_parser("cm_range", help="CMRR from a common-mode and a differential tone in one transient")
+    cm_range.add_argument("file", help="time, common-mode input, differential input and output")
+    cm_range.add_argument("--common-freq", type=float, required=True, help="common-mode tone in Hz")
+    cm_range.add_argument("--differential-freq", type=float, required=True, help="differential tone in Hz")
+    cm_range.add_argument("--start", type=float, help="window start in s")
+    cm_range.add_argument("--stop", type=float, help="window stop in s")
+    cm_range.add_argument("--name", default="cm", help="leading part of every figure name")
+    cm_range.set_defaults(run=_cm_range)
 
     steps = kinds.add_parser("steps", help="window means and steps between them from a transient")
     steps.add_argument("file")
@@ -578,6 +1004,31 @@ def _parser():
     steps.add_argument("--ratio", nargs=3, metavar=("NAME", "TOP", "BOTTOM"),
                        help="20 log10 |TOP/BOTTOM| of two named levels or steps")
     steps.set_defaults(run=_steps)
+
+    distortion = kinds.add_parser("distortion", help="harmonic distortion and mean shift of a sine from a transient")
+    distortion.add_argument("file")
+    distortion.add_argument("--freq", type=float, required=True, help="fundamental in Hz")
+    distortion.add_argument("--start", type=float, help="window start in s, moved later to a whole period")
+    distortion.add_argument("--stop", type=float, help="window stop in s")
+    distortion.add_argument("--harmonics", type=int, default=5, help="highest harmonic in the fit")
+    distortion.add_argument("--baseline", nargs=2, type=float, metavar=("START", "STOP"),
+                            help="window before the sine, in s, for the mean shift")
+    distortion.add_argument("--column", type=int, default=1, help="signal column after the time, from 1")
+    distortion.add_argument("--name", default="", help="leading part of every figure name")
+    distortion.set_defaults(run=_distortion)
+
+    pulse = kinds.add_parser("pulse", help="input-referred baseline shift and peak of a pulse response")
+    pulse.add_argument("file")
+    pulse.add_argument("--before", nargs=2, type=float, required=True, metavar=("START", "STOP"),
+                       help="baseline window ahead of the pulse, in s")
+    pulse.add_argument("--during", nargs=2, type=float, required=True, metavar=("START", "STOP"),
+                       help="window holding the pulse, in s")
+    pulse.add_argument("--after", nargs=2, type=float, required=True, metavar=("START", "STOP"),
+                       help="baseline window after the pulse, in s")
+    pulse.add_argument("--gain", type=float, default=100.0, help="gain that refers the shift to the input")
+    pulse.add_argument("--column", type=int, default=1, help="signal column after the time, from 1")
+    pulse.add_argument("--name", default="", help="leading part of every figure name")
+    pulse.set_defaults(run=_pulse)
     return parser
 
 

@@ -19,21 +19,27 @@ Blocks
      - spice/opamp.spice
      - PMOS lvt pair (four 80/1 um units a side), degenerated lvt sinks that take the pair's
        current away from the folded branch, cascoded PMOS mirror, floating class-AB control and
-       a 22 pF Miller pair with nulling resistors.
+       a 26 pF Miller pair with nulling resistors. Drawn in layout/opamp.tcl and simulated
+       extracted in the channel.
    * - bias
      - spice/bias.spice
      - Wide-swing cascode mirror of iref, three 0.5 uA units a branch. The mode pin opens two
-       units of each scaled branch. vcm and the pseudo-resistor gate bias vpr come from one
-       string of 22 poly resistors.
+       units of each scaled branch, and the folded-branch and class-AB references follow the
+       tail's ratio through cascodes that copy the tail's drain voltage. vcm and the
+       pseudo-resistor gate bias vpr come from one string of 22 poly resistors.
    * - pseudo-resistor
      - spice/pseudores.spice
-     - Two lvt elements in a well on vcm, gates at vpr.
+     - Two lvt elements in a well on vcm with their gates at vpr, and a third on the b side in
+       a well of its own tied to b, with its gate on vdd.
    * - settle switch
      - spice/tsettle.spice
-     - T-switch of lvt PMOS in a well on vcm, mid node clamped to vcm while open.
+     - T-switch: lvt PMOS on the a side in a well on vcm, a rail-bodied transmission gate on
+       the b side, mid node clamped to vcm while open. It opens 17 to 55 us after its enable
+       falls.
    * - transmission gate
      - spice/tgate.spice
-     - lvt pass devices with their own inverter; tgate_n closes on a low enable.
+     - lvt pass devices with their own inverter; tgate_n closes on a low enable, and tgate_bus
+       is the narrow, long gate that faces atb.
    * - mode register
      - rtl/mode_reg.sv
      - Keyed 14-bit sliding window, synthesised to sky130_fd_sc_hd by ``make spice``.
@@ -58,7 +64,14 @@ mode pin.
 
 While settle is asserted the bias block runs the low-power currents whatever the mode pin says.
 The settle loop has unity feedback through the switch resistance and the 30 pF at n, and only
-the lower gain-bandwidth keeps it stable. The wide-band currents return when settle is released.
+the lower gain-bandwidth keeps it stable. The wide-band currents return as soon as settle is
+released, but the switches open 17 to 55 us later, so the op-amp's offset at its wide-band bias
+is the one stored on n.
+
+The feedback element must conduct alike on both half-waves of a 0.5 V output swing. Its out-side
+device therefore sits in a well that follows out, with its gate on vdd, and the settle switch's
+out side has its bodies on the rails. Any diffusion on out in the vcm well forward-biases at the
+crest at 85 C and pumps charge onto n or vcm.
 
 Test port
 ---------
@@ -88,3 +101,8 @@ form a valid frame, and it is never cleared, so a lost clock edge costs one fram
 
 The tester reads vcm in bias-monitor mode, parks atb there and only then loads inject, because
 any difference steps out by the same amount.
+
+Another block may hold atb at either rail while the channel is in normal mode. The atb-facing
+gates are therefore lvt devices 0.42/4 um and 0.84/4 um, whose off leakage at 85 C moves vcm by
+less than a millivolt. A wide gate there leaked a microamp into vcm, which sits behind the
+550 kOhm of its divider.

@@ -106,6 +106,196 @@ Findings
      - function, inject and supply benches
      - see signoff/pending
 
+Review of the first channel
+---------------------------
+
+The first channel (commit ff7c368) was then read as netlists and run with ``signoff sim`` on the
+schematic. DR-9 to DR-16 are its findings. Figures of the fixed design come from ``make check``
+in a clean clone at commit 417a8a4, with the op-amp extracted, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-9
+     - The feedback pseudo-resistor conducts on one half-wave once out moves about 0.4 V from
+       vcm. A 5 mV-peak sine walked the output mean by 142 mV at tt, and a 5 mV pulse left a
+       1 mV input-referred baseline step.
+     - critical
+     - A third element on the out side in a well tied to out, gate on vdd, and the settle
+       switch's out side as a rail-bodied transmission gate. Low-power THD needed a stronger
+       output stage (sixteen times the replicas). THD 0.031% (wide-band) and 0.197%
+       (low-power), mean shift 0.67 mV, pulse baseline 1.15 uV.
+     - rows linear_thd_*, linear_mean_*, pulse_baseline, pulse_peak (linearity and pulse
+       benches), every corner
+     - met
+   * - DR-10
+     - Releasing settle into the wide-band currents moves the output offset over mismatch,
+       72.3 mV at ff_hot with 30 samples.
+     - major
+     - The settle switches open 17 to 55 us after the bias returns to the wide-band currents,
+       so n stores the offset at the final bias. 27.7 mV worst of 30 samples at tt, ss_cold
+       and ff_hot, and 13.7 mV at the crossings. The settle loop keeps 61.3 degrees at
+       ss_cold_rc_low.
+     - rows out_offset (30 samples), out_offset_crossing, pm_settle_*; crossings over
+       mismatch in the records below
+     - met
+   * - DR-11
+     - The op-amp's open-loop gain was cited from a deck outside the project.
+     - minor
+     - benches/opamp_loop.sp holds the op-amp alone in its settle and normal feedback states
+       and prints each state's DC open-loop gain and unity-gain frequency beside pm_deg.
+     - opamp_loop bench, locked row opamp_pm in signoff/opamp.toml
+     - met (61.3 degrees at ss_cold_rc_low)
+   * - DR-12
+     - Off test switches leak atb into vcm at 85 C. atb held at vdd moved vcm by 937 mV and put
+       out at the rail.
+     - critical
+     - The atb-facing gates are tgate_bus, lvt 0.42/4 um and 0.84/4 um. vcm moves 0.44 mV at
+       worst.
+     - rows atb_isolation, atb_vcm (isolation bench, atb at 0 V and vdd, both modes, every
+       corner); planted fault monitor_wide_gate
+     - met
+   * - DR-13
+     - The input stage's common-mode range above vcm is about 0.1 V at ss_cold, so a 50 Hz
+       common mode costs CMRR.
+     - major
+     - Tail devices 32/8 um in place of 16/4 um, so the tail keeps its output resistance at low
+       drain voltage. 81.7 dB worst with 100 mV peak at 50 Hz on both electrodes.
+     - rows cmrr_cm_range_wb, cmrr_cm_range_lp (4 samples at tt, ss_cold, ff_hot),
+       cmrr_cm_range_crossing
+     - met
+   * - DR-14
+     - The CMRR bench reported 6 dB too much, since it divided outputs of a 1 V differential
+       and a 0.5 V common-mode drive.
+     - major
+     - Each run writes its input beside its output, and each gain is divided by its own
+       drive. A measure test feeds 1 V against 0.5 V.
+     - rows cmrr_wb, cmrr_lp; tests/test_measure.py
+     - met (71.5 dB at ss_cold)
+   * - DR-15
+     - The distributor scaled the tail by 2.94 to 3.00 between modes and the output stage by
+       2.48 to 2.76.
+     - minor
+     - Cascoded copies of the tail reference for the fold and class-AB branches, a wide-swing
+       sink reference, and 24/3 um class-AB devices.
+     - row ratio_match (bias bench), every corner
+     - met (2.48% at ss_cold)
+   * - DR-16
+     - Mirror and cascode devices leave saturation at the crossings.
+     - minor
+     - The NMOS cascode bias follows the sinks' degeneration drop, and the PMOS cascode bias
+       moved to 140 kOhm with a 112/2 um diode. xmp1, the cascode on the mirror's diode side,
+       may sit at the edge because no signal node sees its output resistance. A standard-Vt
+       mirror lost the operating point at ss_cold.
+     - opamp_op bench in the records, on the schematic
+     - 60 mV or more everywhere but ff_hot_rc_high in low-power mode, where xmp2 keeps 44 mV
+       and xmp1 sits at the edge (margins below)
+
+Records outside CI
+------------------
+
+``make records`` runs the rows that are too long for CI. Gain, injection
+and the settle-loop margin take 30 fixed-seed mismatch samples at ss_cold and ff_hot, and the
+output offset takes 30 at the two passive crossings. The saturation margins are those of the
+op-amp's schematic, since the extraction renumbers its devices.
+
+Saturation margins of the op-amp's schematic, vds less vdsat in mV, the least of each group
+(``signoff sim signoff/records/records.toml opamp_op --schematic``, on the circuits of commit
+417a8a4). The diode-side cascode xmp1 is printed apart and counts in no least margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - tail
+     - sinks
+     - cascodes
+     - mirror
+     - xmp1
+   * - tt, wide-band / low-power
+     - 453 / 547
+     - 89 / 104
+     - 212 / 232
+     - 92 / 158
+     - 242 / 145
+   * - ss_cold, wide-band / low-power
+     - 168 / 248
+     - 111 / 120
+     - 280 / 305
+     - 122 / 176
+     - 452 / 368
+   * - ff_hot, wide-band / low-power
+     - 713 / 822
+     - 67 / 85
+     - 162 / 101
+     - 60 / 113
+     - 59 / -30
+   * - ff_hot_rc_high, wide-band / low-power
+     - 712 / 821
+     - 115 / 132
+     - 90 / 44
+     - 114 / 134
+     - 2 / -66
+   * - ss_cold_rc_low, wide-band / low-power
+     - 169 / 249
+     - 70 / 80
+     - 339 / 351
+     - 72 / 127
+     - 502 / 418
+
+Mismatch records, worst of the fixed-seed samples (``make records`` and the same commands run
+apart, on the circuits of commit 417a8a4 with the op-amp extracted). The injection run was cut
+short by the end of the session. At ff_hot in low-power mode 22 of its 30 samples had finished,
+and at ss_cold in wide-band mode sample 9 was still in its transient after 70 minutes, so those
+two lines are the worst of the samples that finished. Sample 9's slow transient is not explained
+yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner, mode
+     - Samples
+     - Worst
+     - Limit
+   * - gain
+     - ss_cold, wide-band / low-power
+     - 30 / 30
+     - 39.984 / 39.972 dB
+     - 39.5 to 40.5 dB
+   * - gain
+     - ff_hot, wide-band / low-power
+     - 30 / 30
+     - 39.966 / 39.935 dB
+     - 39.5 to 40.5 dB
+   * - injection less electrode gain
+     - ss_cold, wide-band / low-power
+     - 29 / 30
+     - -0.005 / 0.005 dB
+     - within 0.2 dB
+   * - injection less electrode gain
+     - ff_hot, wide-band / low-power
+     - 30 / 22
+     - 0.096 / 0.102 dB
+     - within 0.2 dB
+   * - settle-loop phase margin
+     - ss_cold and ff_hot, both mode pins
+     - 60
+     - 65.2 deg (ff_hot)
+     - at least 55 deg
+   * - output offset after settle
+     - ff_hot_rc_high and ss_cold_rc_low, both modes
+     - 120
+     - 25.0 mV (ff_hot_rc_high, low-power)
+     - at most 50 mV
+
 gmin comparison (DR-2)
 ----------------------
 

@@ -2,9 +2,11 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix. Figures are from the schematic at the corner
-named. A failing figure comes from a run on the working tree of that moment, before the fix was
-committed: ``signoff sim``, or an op-amp test deck that is not kept in the project. The figure
-after the fix comes from ``make check`` in a clean clone at commit bb2ffeb.
+named, unless a note says the extraction. A failing figure comes from a run on the working tree
+of that moment, before the fix was committed: ``signoff sim``, or an op-amp test deck that is not
+kept in the project. Fixed figures of the first channel come from ``make check`` in a clean clone
+at commit bb2ffeb, and those of the notes from DR-9 on from ``signoff sim`` on the working tree
+before commit a068410.
 
 Settle loop unstable (pm_settle)
 --------------------------------
@@ -105,6 +107,124 @@ overdrive did not track the devices below them. The cascode biases are now set b
 drop plus a replica gate-source voltage (0.15 V across the mirror, 0.3 V at the fold nodes).
 The same test deck then read 76 to 91 dB of DC open-loop gain across corners and modes.
 
+Feedback pseudo-resistor rectifying large signals (DR-9)
+--------------------------------------------------------
+
+With a 5 mV-peak differential sine at 40 Hz the output mean walked by 142 mV at tt and 292 mV
+at ff_hot_rc_high in wide-band mode, and a 5 mV, 2 ms pulse left a baseline step of 1.0 mV
+input-referred at tt and 2.5 mV at ff_hot_rc_high 50 ms later (linearity and pulse benches on
+the first channel). Driven alone with one end at vcm and the other 0.5 V peak about it, the
+element passed 307 pA on average into n at ff_hot on positive half-waves and nothing on negative
+ones. The out-side device's source rose above its fixed gate and above its vcm well, so it
+conducted on one half-wave only, and its inner node forward-biased into the well.
+
+1. A third lvt element on the out side, in a well of its own tied to out, with its gate on vdd.
+   The first cut gave its inner diffusion more area than the one in the vcm well, and the inner
+   node rose 55 mV above vcm at ff_hot. Equal minimum areas brought that to 25 mV.
+2. A hold capacitor on that inner node made it a negative peak detector 0.3 V below vcm, so it
+   was dropped. The well on vdd instead of out was rejected on analysis, since it cuts the DC path
+   from out to n.
+3. With the element fixed, ff_hot still read 3.6% THD in wide-band mode. The open settle
+   switch's out-side device (pfet 16/0.35 um in the vcm well) forward-biased at each crest and
+   rippled vcm by 19 mV. Its out side is now a transmission gate with its bodies on the rails.
+   THD is 0.065% at ff_hot and 0.081% at ff_hot_rc_high, the mean moves 0.36 mV at most, and the
+   pulse baseline returns within 0.6 uV input-referred.
+
+Low-power mode still read 0.24% THD at tt and 0.33% at ff_hot_rc_high, which the op-amp's
+output stage caused (see below).
+
+Output offset over mismatch after settle (DR-10)
+------------------------------------------------
+
+Settle forces the low-power currents, so the op-amp's offset changed when settle released, after
+n had started to float, and out took about 101 times the shift. With 30 samples the wide-band
+offset reached 72.3 mV at ff_hot. The switches now close at once but open 17 to 55 us after the
+settle signal falls, so the op-amp reaches its wide-band bias with the loop still closed. A stack
+of four 0.42/20 um lvt devices with their gates on vcm discharges a 40 x 40 um MIM capacitor, and
+two inverters square the slow edge. Two attempts are recorded.
+
+1. Opening on the slow edge itself, without squaring, left 15 to 20 mV of low-power offset from
+   charge injection.
+2. Four squaring inverters cut that to 1 mV, but the operating point then failed in the loop
+   bench at ss_cold and in one cmrr sample. We went back to two inverters, so about 15 to 20 mV
+   of systematic low-power offset remains, inside the 50 mV of out_offset.
+
+Distributor ratio off by 10% (DR-15)
+------------------------------------
+
+The folded-branch current is the sinks' current less half the tail's. Drain-voltage errors of
+about 2.5% between modes in xmq4 and the sinks became 15% in that difference, and the class-AB
+loop carried it into the output quiescent current. xmq4 and xmq6 now work into cascodes that are
+copies of an input-pair device with their gates on vcm, and the sink reference is a wide-swing
+stack that sits at the fold-node voltage. Drain-induced barrier lowering in the 0.5 um class-AB
+devices still moved the quiescent current by 10%, so they are now 24/3 um. The bias bench reads
+at most 3.0% between the two ratios. Longer output devices (attempt 1) made the ratio worse, and
+widening the replicas with the outputs (attempt 2) gave 5 to 6.5%.
+
+Saturation margins (DR-16)
+--------------------------
+
+The NMOS cascode bias was a fixed resistor drop, so the fold node moved about 100 mV between
+modes while the sinks' source drop scaled with the current. The diode is now fed by a scaled half
+unit and the resistor carries the fixed branch plus that unit, so the fold node tracks the sinks.
+A standard-Vt PMOS mirror gave every device 53 mV or more, but the operating point failed at
+ss_cold and ss_cold_rc_low, so the mirror stays lvt. xmp1, the cascode on the mirror's diode side,
+sits at the edge at ff_hot_rc_high in low-power mode. Its output resistance appears at no signal
+node. xmp2 keeps 43.6 mV there.
+
+Common-mode range (DR-13)
+-------------------------
+
+The tail's output resistance collapsed at low drain voltage once a 50 Hz common mode lifted p and
+n. The tail devices are now 32/8 um, twice as wide and long, and the cm_range bench reads at least
+79 dB with 100 mV peak at 50 Hz on both electrodes at every corner.
+
+Low-power distortion at 0.5 V out
+---------------------------------
+
+With the pseudo-resistor fixed, low-power mode read 0.24 to 0.33% THD, the same as with an ideal
+10 TOhm element. Output devices eight times the replicas gave 0.27 to 0.37%. At sixteen times the
+replicas (64/2 and 32/1 um, about 24 uA quiescent in wide-band mode) the figure fell to 0.19%
+at ff_hot_rc_high.
+
+Op-amp layout
+-------------
+
+- Magic refuses a cell on an identical copy of itself, so every device is drawn at its own spot
+  and then moved.
+- Tcl integer division made the Miller units 24 um instead of 26.67 um, and LVS reported the area
+  short. The kit limits a MIM to 30 um a side, so each Miller capacitor is a 3 x 3 array.
+- The generator's wells stop 0.07 um short of their neighbours, which gave 20 to 40 n-well
+  spacing errors. The script fills the gaps.
+- About 60 metal2-over-via1 errors came from wires that ended at the via centre. They now run
+  past the via.
+- On earlier sizes the extracted loop read -47 to -61 degrees of phase margin where the
+  schematic read +54 to +61. The crossing phase itself matched, but the Tian data of the
+  extracted loop turned by a whole turn between 1 and 100 Hz, and measure.py unwrapped the phase
+  from the start of the sweep. It now unwraps outward from the peak of the loop gain.
+- The schematic's estimated wire loads failed LVS as ideal elements. They were removed, since
+  the extraction now carries the real capacitance.
+
+Test bus leaking into vcm at 85 C
+---------------------------------
+
+With atb held at vdd through 1 kOhm in normal mode, the isolation bench read vcm 937 mV above
+vdd/2 and out 982 mV above it, at the rail, at ff_hot in wide-band mode. The off lvt pass
+devices of the monitor and inject gates (pfet 48/0.35 um at zero gate drive) leaked about a
+microamp each into vcm, which sits behind the 550 kOhm of its divider. The benches had hidden
+it, because they tied atb to vdd/2 through 1 MOhm or left it open. The two atb-facing gates are
+now tgate_bus, with lvt devices 0.42/4 um and 0.84/4 um, since they drive only the test unit or
+a tester input. vcm now moves 0.45 mV at worst (ff_hot_rc_high) and out no more than with atb
+open. One attempt.
+
+CMRR bench 6 dB optimistic
+--------------------------
+
+The cmrr deck drove 0.5 V at 0 and 180 degrees for the differential run (1 V differential) and
+0.5 V on both electrodes for the common-mode run, and measure.py divided the two outputs
+without the inputs. Each run now writes its input beside its output and each gain is divided
+by its own drive. A measure test feeds 1 V against 0.5 V and fails on the raw ratio.
+
 Simulation
 ----------
 
@@ -121,3 +241,8 @@ Simulation
   now use 1 TOhm and scale the copied current instead.
 - The trapezoid rule overstated the steep junction noise at the low end of the linear noise sweep
   by about 4%. measure.py now integrates each segment as a power law.
+- The first clean-clone run with the extracted op-amp (commit a068410) gave no value for
+  ratio_match, because the bias bench probed the op-amp's devices by their schematic names and
+  the extraction renumbers them. The bench now writes every device's current with ``show``, and
+  measure.py finds the tail and output devices by their nets in the netlist that ran. On the
+  schematic and the extraction at tt the ratio mismatch reads 2.64% and 2.29%.

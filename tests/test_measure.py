@@ -254,6 +254,19 @@ def test_phase_margin_unstable_loop_is_negative():
     assert measure.phase_margin(freq, loop).pm_deg < -10
 
 
+def test_phase_margin_ignores_a_turn_below_the_peak():
+    freq = np.geomspace(1e-3, 1e8, 2201)
+    s = 1j * freq
+    clean = 1e3 * (s / 1e-2) / (1 + s / 1e-2) / ((1 + s / 1e3) * (1 + s / 2e6))
+    # a whole turn of phase, and a little less gain, between 1 mHz and 0.1 Hz
+    turn = np.clip(np.log10(freq / 0.1) / -2, 0, 1) * 2 * np.pi
+    wandering = clean * np.where(freq < 0.1, 0.9 * np.exp(1j * turn), 1)
+    expected = measure.phase_margin(freq, clean)
+    result = measure.phase_margin(freq, wandering)
+    assert result.pm_deg == pytest.approx(expected.pm_deg, abs=1e-6)
+    assert 40 < result.pm_deg < 80
+
+
 def test_phase_margin_no_crossing():
     freq = np.geomspace(1, 1e8, 801)
     with pytest.raises(measure.MeasureError, match="never crosses"):
@@ -545,8 +558,9 @@ def test_device_noise_rejects(tmp_path, content):
 
 # CMRR FROM TWO RUNS
 
-def write_point(path, value):
-    path.write_text(f"5.000000e+01 {value.real:.9e} {value.imag:.9e}\n")
+def write_point(path, output, drive=1.0):
+    output, drive = complex(output), complex(drive)
+    path.write_text(f"5.000000e+01 {output.real:.9e} {output.imag:.9e} {drive.real:.9e} {drive.imag:.9e}\n")
 
 
 def test_cli_cmrr_known_answer_and_order(tmp_path):
@@ -561,14 +575,37 @@ def test_cli_cmrr_known_answer_and_order(tmp_path):
     assert figures(swapped.stdout)["cmrr_db"] == pytest.approx(-80.0, abs=1e-6)
 
 
+def test_cli_cmrr_divides_by_each_drive(tmp_path):
+    # 1 V differential against 0.5 V common mode, where the raw outputs alone read 80 dB
+    differential = tmp_path / "dm.txt"
+    common = tmp_path / "cm.txt"
+    write_point(differential, 100.0, 1.0)
+    write_point(common, 0.01, 0.5)
+    result = run_cli("cmrr", differential, common)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["cmrr_db"] == pytest.approx(20 * math.log10(5000), abs=1e-6)
+    write_point(differential, 100.0, 2.0)
+    write_point(common, 0.01, 1.0)
+    result = run_cli("cmrr", differential, common)
+    assert figures(result.stdout)["cmrr_db"] == pytest.approx(20 * math.log10(5000), abs=1e-6)
+    write_point(common, 0.01, -1.0)
+    result = run_cli("cmrr", differential, common)
+    assert figures(result.stdout)["cmrr_db"] == pytest.approx(20 * math.log10(5000), abs=1e-6)
+
+
 def test_cli_cmrr_rejects_sweep_and_garbage(tmp_path):
     sweep = tmp_path / "sweep.txt"
-    sweep.write_text("1 1 0\n2 1 0\n")
+    sweep.write_text("1 1 0 1 0\n2 1 0 1 0\n")
     good = tmp_path / "good.txt"
     write_point(good, complex(1.0, 0.0))
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("50 one 0\n")
-    for pair in ((sweep, good), (good, garbled), (good, tmp_path / "missing.txt")):
+    garbled.write_text("50 one 0 1 0\n")
+    output_only = tmp_path / "output_only.txt"
+    output_only.write_text("50 1 0\n")
+    no_drive = tmp_path / "no_drive.txt"
+    write_point(no_drive, 1.0, 0.0)
+    for pair in ((sweep, good), (good, garbled), (good, tmp_path / "missing.txt"),
+                 (good, output_only), (no_drive, good)):
         result = run_cli("cmrr", *pair)
         assert result.returncode != 0
         assert result.stdout == ""
@@ -707,3 +744,385 @@ def test_ngspice_steps(ngspice, tmp_path):
     assert values["up_mv"] == pytest.approx(10.0, abs=1e-3)
     assert values["down_mv"] == pytest.approx(-5.0, abs=1e-3)
     assert values["down_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+
+
+# HARMONIC DISTORTION
+
+def sine_record(harmonics=(), shift=0.0, seed=3):
+    # 0.5 V at 40 Hz from 10 ms on a 0.9 V baseline, uneven steps as the simulator leaves them;
+    # harmonics holds (order, fraction of the fundamental), and the mean settles by shift
+    generator = np.random.default_rng(seed)
+    time = np.concatenate(([0.0], np.cumsum(generator.uniform(5e-6, 25e-6, 12000))))
+    time = np.append(time[time < 135e-3], 135e-3)
+    phase = 2 * np.pi * 40 * (time - 10e-3)
+    running = time > 10e-3
+    out = 0.9 + np.where(running, 0.5 * np.sin(phase), 0.0)
+    for order, fraction in harmonics:
+        out += np.where(running, 0.5 * fraction * np.sin(order * phase + 0.7), 0.0)
+    out += np.where(running, shift * (1 - np.exp(-(time - 10e-3) / 5e-3)), 0.0)
+    return time, out
+
+
+@pytest.mark.parametrize("harmonics, expected", [((), 0.0),
+                                                 (((2, 0.005),), 0.5),
+                                                 (((2, 0.010),), 1.0),
+                                                 (((2, 0.003), (3, 0.004)), 0.5),
+                                                 (((5, 0.005), (6, 0.02)), 0.5)])
+def test_thd_known_answer(harmonics, expected):
+    time, out = sine_record(harmonics)
+    result = measure.fit_harmonics(time, out, 40, 5, 85e-3, 135e-3)
+    assert measure.thd_pct(result.amplitudes) == pytest.approx(expected, abs=0.01)
+    assert result.amplitudes[0] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_fit_harmonics_cuts_window_to_whole_periods():
+    time, out = sine_record(((2, 0.005),))
+    result = measure.fit_harmonics(time, out, 40, 5, 80e-3, 135e-3)
+    assert (result.start, result.stop) == pytest.approx((85e-3, 135e-3))
+    assert measure.thd_pct(result.amplitudes) == pytest.approx(0.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(120e-3, 135e-3), (85e-3, 140e-3), (-1e-3, 20e-3)])
+def test_fit_harmonics_rejects_windows(start, stop):
+    time, out = sine_record()
+    with pytest.raises(measure.MeasureError):
+        measure.fit_harmonics(time, out, 40, 5, start, stop)
+
+
+def test_fit_harmonics_rejects_sparse_record():
+    time = np.linspace(0, 0.1, 60)
+    with pytest.raises(measure.MeasureError, match="cannot resolve"):
+        measure.fit_harmonics(time, np.sin(2 * np.pi * 40 * time), 40, 5)
+
+
+@pytest.mark.parametrize("amplitudes", [[0.0, 1e-3], [0.5], [0.5, float("nan")]])
+def test_thd_rejects(amplitudes):
+    with pytest.raises(measure.MeasureError):
+        measure.thd_pct(amplitudes)
+
+
+@pytest.mark.parametrize("shift", [-20e-3, 20e-3, -40e-3])
+def test_cli_distortion_mean_shift_and_sign(tmp_path, shift):
+    time, out = sine_record(((2, 0.005),), shift=shift)
+    path = write_table(tmp_path / "linearity.txt", time, out)
+    result = run_cli("distortion", path, "--freq", 40, "--start", 85e-3, "--stop", 135e-3,
+                     "--baseline", 5e-3, 10e-3)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["thd_pct", "fundamental_v", "mean_shift_mv"]
+    assert values["thd_pct"] == pytest.approx(0.5, abs=2e-3)
+    assert values["mean_shift_mv"] == pytest.approx(abs(shift) * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("content", [None, "", " 0.0 1.0\n 1.0 oops\n", " 0.0\n 1.0\n"])
+def test_cli_distortion_fails_on_bad_file(tmp_path, content):
+    path = tmp_path / "linearity.txt"
+    if content is not None:
+        path.write_text(content)
+    result = run_cli("distortion", path, "--freq", 40, "--baseline", 5e-3, 10e-3)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
+
+
+# PULSE RECOVERY
+
+def pulse_record(height=0.48, shift=-1e-3):
+    # 0.9 V baseline, a pulse from 10 to 12 ms that droops 2%, and a baseline left shift away
+    time = np.concatenate((np.arange(0, 62e-3, 20e-6), 10e-3 + np.geomspace(1e-9, 1e-3, 200),
+                           12e-3 + np.geomspace(1e-9, 1e-3, 200), [62e-3]))
+    time = np.unique(np.round(time, 9))
+    during = (time > 10e-3) & (time <= 12e-3)
+    out = 0.9 + np.where(during, height * (1 - 0.02 * (time - 10e-3) / 2e-3), 0.0)
+    out += np.where(time > 12e-3, shift, 0.0)
+    return time, out
+
+
+@pytest.mark.parametrize("height, shift, gain, baseline_uv",
+                         [(0.48, -1e-3, 100, 10.0), (0.48, -2e-3, 100, 20.0),
+                          (-0.48, 1e-3, 100, 10.0), (0.48, -1e-3, 50, 20.0)])
+def test_cli_pulse_known_answer_and_sign(tmp_path, height, shift, gain, baseline_uv):
+    path = write_table(tmp_path / "pulse.txt", *pulse_record(height, shift))
+    result = run_cli("pulse", path, "--before", 5e-3, 10e-3, "--during", 10e-3, 12e-3,
+                     "--after", 57e-3, 62e-3, "--gain", gain)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["baseline_uv", "peak_v"]
+    assert values["baseline_uv"] == pytest.approx(baseline_uv, rel=1e-6)
+    assert values["peak_v"] == pytest.approx(height, rel=1e-6)
+
+
+@pytest.mark.parametrize("options", [["--before", 5e-3, 11e-3, "--during", 10e-3, 12e-3, "--after", 57e-3, 62e-3],
+                                     ["--before", 5e-3, 10e-3, "--during", 10e-3, 12e-3, "--after", 57e-3, 65e-3],
+                                     ["--before", 5e-3, 10e-3, "--during", 10e-3, 12e-3],
+                                     ["--before", 5e-3, 10e-3, "--during", 10e-3, 12e-3, "--after", 57e-3, 62e-3,
+                                      "--gain", 0]])
+def test_cli_pulse_fails_on_bad_options(tmp_path, options):
+    path = write_table(tmp_path / "pulse.txt", *pulse_record())
+    result = run_cli("pulse", path, *options)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("content", [None, "", " 0.0 1.0\n 1.0 oops\n"])
+def test_cli_pulse_fails_on_bad_file(tmp_path, content):
+    path = tmp_path / "pulse.txt"
+    if content is not None:
+        path.write_text(content)
+    result = run_cli("pulse", path, "--before", 0.1, 0.2, "--during", 0.3, 0.4, "--after", 0.5, 0.6)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
+
+
+# OP-AMP LOOP AND OPEN-LOOP GAIN
+
+def open_loop_runs(freq, gain):
+    # the output and the two inputs of an amplifier with a small input difference
+    inp = np.full(freq.size, 1e-3 + 0j)
+    out = 1e-2 * np.ones(freq.size) * np.exp(1j * np.angle(gain))
+    return out, inp, inp - out / gain
+
+
+def test_open_loop_gain_known_answer():
+    freq = np.geomspace(1e-3, 1e8, 2201)
+    gain = two_pole(freq, 1e4, 30.0, 50e6)
+    result = measure.open_loop_gain(freq, *open_loop_runs(freq, gain))
+    assert result.gain_db == pytest.approx(80.0, abs=1e-3)
+    assert result.ugf_hz == pytest.approx(3e5, rel=5e-3)
+
+
+def test_open_loop_gain_rejects_no_crossing():
+    freq = np.geomspace(1e-3, 1e3, 121)
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop_gain(freq, *open_loop_runs(freq, two_pole(freq, 1e4, 30.0, 50e6)))
+
+
+def test_cli_opamp_two_states(tmp_path):
+    freq = np.geomspace(1e-3, 1e8, 2201)
+    files = []
+    for name, pole2 in (("settle", 150e3), ("normal", 1.5e6)):
+        runs = tian_runs(two_pole(freq, 1e4, 100.0, pole2), 1e3, 8e3, 1e3, False)
+        files.append(write_table(tmp_path / f"tian_{name}.txt", freq, *runs))
+        gain = two_pole(freq, 3e4 if name == "settle" else 1e4, 10.0, 50e6)
+        files.append(write_table(tmp_path / f"gain_{name}.txt", freq, *open_loop_runs(freq, gain)))
+    result = run_cli("opamp", *files, "--name", "settle", "normal")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    settle = analytic_margin(1e3, 100.0, 150e3)[1]
+    assert values["pm_settle_deg"] == pytest.approx(settle, abs=0.05)
+    assert values["pm_normal_deg"] == pytest.approx(analytic_margin(1e3, 100.0, 1.5e6)[1], abs=0.05)
+    assert values["pm_deg"] == pytest.approx(settle, abs=0.05)
+    assert values["gain_settle_db"] == pytest.approx(20 * math.log10(3e4), abs=1e-3)
+    assert values["ugf_normal_hz"] == pytest.approx(1e5, rel=5e-3)
+
+
+def test_cli_opamp_rejects_positive_feedback(tmp_path):
+    freq = np.geomspace(1, 1e8, 1401)
+    runs = tian_runs(-two_pole(freq, 1e4, 100.0, 150e3), 1e3, 8e3, 1e3, False)
+    tian = write_table(tmp_path / "tian.txt", freq, *runs)
+    gain = write_table(tmp_path / "gain.txt", freq, *open_loop_runs(freq, two_pole(freq, 1e4, 10.0, 50e6)))
+    result = run_cli("opamp", tian, gain, "--name", "settle")
+    assert result.returncode != 0
+    assert "not negative" in result.stderr
+
+
+@pytest.mark.parametrize("files, names", [(1, ["settle"]), (2, ["settle", "normal"]), (2, [])])
+def test_cli_opamp_fails_on_bad_arguments(tmp_path, files, names):
+    freq = np.geomspace(1, 1e8, 101)
+    runs = tian_runs(two_pole(freq, 1e4, 100.0, 150e3), 1e3, 8e3, 1e3, False)
+    paths = [write_table(tmp_path / "tian.txt", freq, *runs),
+             write_table(tmp_path / "gain.txt", freq, *open_loop_runs(freq, two_pole(freq, 1e4, 10.0, 50e6)))]
+    result = run_cli("opamp", *paths[:files], "--name", *names)
+    assert result.returncode != 0
+
+
+def test_cli_opamp_fails_on_garbled_table(tmp_path):
+    bad = tmp_path / "tian.txt"
+    bad.write_text("1 2 3\nnot numbers\n")
+    result = run_cli("opamp", bad, bad, "--name", "settle")
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
+# SATURATION MARGINS
+
+SHOW_TABLE = """ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xa.xmt1.msky130_fd m.xa.xms1a.msky130_f m.xbias.xmbp.msky130
+      model xa.xmt1:plowvt_model xa.xms1a:nlowvt_mode xbias.xmbp:plowvt_m
+        vds              0.572202              0.107000                 0.500
+      vdsat              0.120036              0.083000                 0.100
+         id           1.35813e-06           1.41800e-06           1.4e-06
+
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xa.xmm1.msky130_fd m.xa.xmm2.msky130_fd
+      model xa.xmm1:plowvt_model xa.xmm2:plowvt_model
+        vds              0.083000              0.150000
+      vdsat              0.093000              0.093000
+         id            6.8100e-07            6.8500e-07
+"""
+
+
+def test_saturation_margins_known_answer(tmp_path):
+    path = tmp_path / "show.txt"
+    path.write_text(SHOW_TABLE)
+    devices = measure.read_show(path)
+    margins = measure.saturation_margins(devices, "xa", ["xmm1", "xmm2", "xmt"])
+    assert set(margins) == {"xmm1", "xmm2", "xmt1"}
+    assert margins["xmm1"] == pytest.approx(-0.010, abs=1e-9)
+    assert margins["xmt1"] == pytest.approx(0.452166, abs=1e-9)
+
+
+def test_cli_saturation_groups(tmp_path):
+    path = tmp_path / "show.txt"
+    path.write_text(SHOW_TABLE)
+    result = run_cli("saturation", path, "--instance", "xa", "--group", "tail", "xmt",
+                     "--group", "sink", "xms", "--group", "mirror", "xmm1", "xmm2")
+    assert result.returncode == 0, result.stderr
+    values = figures("\n".join(line for line in result.stdout.splitlines() if " = " in line))
+    assert values["sat_tail_mv"] == pytest.approx(452.166, abs=1e-3)
+    assert values["sat_sink_mv"] == pytest.approx(24.0, abs=1e-3)
+    assert values["sat_mirror_mv"] == pytest.approx(-10.0, abs=1e-3)
+    assert values["sat_min_mv"] == pytest.approx(-10.0, abs=1e-3)
+    assert "least margin of all: xmm1" in result.stdout
+
+
+def test_cli_saturation_edge_group_left_out_of_minimum(tmp_path):
+    path = tmp_path / "show.txt"
+    path.write_text(SHOW_TABLE)
+    result = run_cli("saturation", path, "--instance", "xa", "--group", "tail", "xmt",
+                     "--edge", "mirror", "xmm1")
+    assert result.returncode == 0, result.stderr
+    values = figures("\n".join(line for line in result.stdout.splitlines() if " = " in line))
+    assert values["sat_mirror_mv"] == pytest.approx(-10.0, abs=1e-3)
+    assert values["sat_min_mv"] == pytest.approx(452.166, abs=1e-3)
+
+
+@pytest.mark.parametrize("content, options", [
+    (SHOW_TABLE, ["--group", "pair", "xm1"]),
+    (SHOW_TABLE.replace("vdsat", "vgs  "), ["--group", "tail", "xmt"]),
+    (SHOW_TABLE.replace("0.083000", "garbled"), ["--group", "sink", "xms"]),
+    ("", ["--group", "tail", "xmt"]),
+])
+def test_cli_saturation_fails(tmp_path, content, options):
+    path = tmp_path / "show.txt"
+    path.write_text(content)
+    result = run_cli("saturation", path, "--instance", "xa", *options)
+    assert result.returncode != 0
+
+
+# COMMON-MODE RANGE FROM TWO TONES
+
+def two_tone_table(path, common_gain, differential_gain, common_phase=0.0):
+    time = np.linspace(0, 50e-3, 5001)
+    common = 0.1 * np.sin(2 * np.pi * 50 * time)
+    differential = 1e-3 * np.sin(2 * np.pi * 75 * time)
+    out = (common_gain * 0.1 * np.sin(2 * np.pi * 50 * time + common_phase)
+           + differential_gain * differential + 3e-3 + 0.2 * time)
+    lines = [f"{t:.9e} {c:.9e} {d:.9e} {o:.9e}" for t, c, d, o in zip(time, common, differential, out)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("common_gain, expected", [(1e-2, 80.0), (2e-2, 73.9794), (-1e-2, 80.0)])
+def test_cli_cm_range_known_answer(tmp_path, common_gain, expected):
+    path = two_tone_table(tmp_path / "cm.txt", common_gain, 100.0, common_phase=0.7)
+    result = run_cli("cm_range", path, "--common-freq", "50", "--differential-freq", "75",
+                     "--start", "10e-3", "--stop", "50e-3")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["cm_cmrr_db"] == pytest.approx(expected, abs=1e-3)
+    assert values["cm_differential_gain_db"] == pytest.approx(40.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("options", [["--common-freq", "50", "--differential-freq", "50"],
+                                     ["--common-freq", "50", "--differential-freq", "75",
+                                      "--start", "45e-3", "--stop", "50e-3"],
+                                     ["--common-freq", "50"]])
+def test_cli_cm_range_fails_on_bad_options(tmp_path, options):
+    path = two_tone_table(tmp_path / "cm.txt", 1e-2, 100.0)
+    result = run_cli("cm_range", path, *options)
+    assert result.returncode != 0
+
+
+@pytest.mark.parametrize("content", ["", "0 1 2\n1 2 3\n", "0 1 2 3\n1 nan 2 3\n"])
+def test_cli_cm_range_fails_on_bad_file(tmp_path, content):
+    path = tmp_path / "cm.txt"
+    path.write_text(content)
+    result = run_cli("cm_range", path, "--common-freq", "50", "--differential-freq", "75")
+    assert result.returncode != 0
+
+
+# CURRENTS BY CONNECTION
+
+RATIO_NETLIST = """* extracted
+.subckt opamp inp inn out vbp vbn vcn vcp vabp vabn vdd vss
+X0 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8
+X1 vdd vbp tail vdd sky130_fd_pr__pfet_01v8_lvt
++ w=32 l=8
+X2 out a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2
+X3 out b vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1
+X4 fa inn tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1
+X5 a za sky130_fd_pr__cap_mim_m3_1 l=26.67 w=26.67
+.ends
+"""
+
+
+def write_show(path, currents):
+    names = [f"m.xa.{name}.msky130_fd_" for name in currents]
+    path.write_text(" BSIM4v5: Berkeley Short Channel IGFET Model-4\n"
+                    "     device " + " ".join(names) + "\n"
+                    "      model " + " ".join("m" for _ in names) + "\n"
+                    "         id " + " ".join(f"{value:.6e}" for value in currents.values()) + "\n")
+    return path
+
+
+def ratio_files(tmp_path, wide, low):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(RATIO_NETLIST)
+    return (netlist, write_show(tmp_path / "wide.txt", wide), write_show(tmp_path / "low.txt", low))
+
+
+def test_device_roles_by_nets(tmp_path):
+    netlist, _, _ = ratio_files(tmp_path, {"x0": 1e-6}, {"x0": 1e-6})
+    roles = measure.device_roles(netlist, "opamp")
+    assert roles == {"x0": "tail", "x1": "tail", "x2": "output_p", "x3": "output_n"}
+
+
+def test_cli_ratio_known_answer(tmp_path):
+    # tail 3 to 1, output 6 uA against 2 uA, the NMOS carrying a 1 uA load on top
+    wide = {"x0": -3e-6, "x1": -3e-6, "x2": -6.5e-6, "x3": 5.5e-6, "x4": -3e-6}
+    low = {"x0": -1e-6, "x1": -1e-6, "x2": -2.5e-6, "x3": 1.5e-6, "x4": -1e-6}
+    result = run_cli("ratio", *ratio_files(tmp_path, wide, low), "--instance", "xa")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["tail_wb_ua"] == pytest.approx(6.0)
+    assert found["output_lp_ua"] == pytest.approx(2.0)
+    assert found["tail_ratio"] == pytest.approx(3.0)
+    assert found["output_ratio"] == pytest.approx(3.0)
+    assert found["ratio_mismatch_pct"] == pytest.approx(0.0, abs=1e-9)
+
+    # the output ratio half of the tail's, in both orders of the modes
+    low_output = dict(low, x2=-5e-6, x3=3e-6)
+    result = run_cli("ratio", *ratio_files(tmp_path, wide, low_output), "--instance", "xa")
+    assert figures(result.stdout)["ratio_mismatch_pct"] == pytest.approx(50.0)
+    result = run_cli("ratio", *ratio_files(tmp_path, low_output, wide), "--instance", "xa")
+    assert figures(result.stdout)["ratio_mismatch_pct"] == pytest.approx(100.0)
+
+
+def test_cli_ratio_rejects_missing_and_garbled(tmp_path):
+    wide = {"x0": -3e-6, "x1": -3e-6, "x2": -6e-6, "x3": 6e-6}
+    netlist, good, _ = ratio_files(tmp_path, wide, wide)
+    no_output = write_show(tmp_path / "no_output.txt", {"x0": -1e-6, "x1": -1e-6})
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("     device m.xa.x0.msky130_fd_\n         id one\n")
+    other_instance = tmp_path / "other.txt"
+    other_instance.write_text(good.read_text().replace("m.xa.", "m.xb."))
+    empty_netlist = tmp_path / "empty.spice"
+    empty_netlist.write_text(".subckt opamp out\n.ends\n")
+    for files in ((netlist, good, no_output), (netlist, good, garbled), (netlist, good, other_instance),
+                  (empty_netlist, good, good), (tmp_path / "missing.spice", good, good),
+                  (netlist, good, tmp_path / "missing.txt")):
+        result = run_cli("ratio", *files, "--instance", "xa")
+        assert result.returncode != 0
+        assert result.stdout == ""

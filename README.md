@@ -24,49 +24,70 @@ on an analog test bus.
 
 ## Results
 
-All figures are from one run of `make check` (`signoff run signoff/biopreamp.toml`) in a clean
-clone at commit bb2ffeb, on the schematic with estimated wire loads. The corners are tt (1.8 V,
-27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their
+All figures are from one run of `make check` in a clean clone at commit 417a8a4. The op-amp is
+simulated as its Magic extraction (capacitance only) in every channel bench, and the other blocks
+as schematics with estimated wire and bottom-plate loads. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their
 matching corners, and two crossings with the passives against the process: ff_hot_rc_high and
-ss_cold_rc_low. Each figure is the worst over the corners, and CMRR is the worst of 30 fixed-seed
-mismatch samples at tt, ss_cold and ff_hot. Lower corners at tt and ss_cold lie below the 1 mHz
-start of the sweep. The plan's targets stand beside the figures.
+ss_cold_rc_low. Each figure is the worst over the corners. CMRR is the worst of 30 fixed-seed
+mismatch samples at tt, ss_cold and ff_hot, and the margin is the figure's distance from its
+limit. Lower corners at tt and ss_cold lie below the 1 mHz start of the sweep.
 
-| Row | Specification limit | Figure | Worst at | Plan target |
-|---|---|---|---|---|
-| Whole channel gain, transient, tt | 39.5 to 40.5 dB | 39.94 dB | tt | 40 +/- 0.15 dB |
-| Whole channel gain, transient | 39.5 to 40.5 dB | 39.89 dB | ff_hot_rc_high | 40 +/- 0.15 dB |
-| Midband gain, wide-band | 39.5 to 40.5 dB | 39.92 dB | ff_hot | 40 +/- 0.15 dB |
-| Midband gain, low-power | 39.5 to 40.5 dB | 39.89 dB | ff_hot_rc_high | 40 +/- 0.15 dB |
-| Lower corner, wide-band | at most 0.5 Hz | 0.014 Hz | ff_hot | 0.3 Hz at ff_hot |
-| Lower corner, low-power | at most 0.5 Hz | 0.014 Hz | ff_hot | 0.3 Hz at ff_hot |
-| Upper corner, wide-band | at least 2 kHz | 3.16 kHz | ff_hot_rc_high | 4 kHz |
-| Upper corner, low-power | at least 250 Hz | 1.12 kHz | ss_cold | 1 kHz |
-| Input noise, wide-band, 0.5 Hz to 2 kHz | at most 5 uVrms | 3.95 uVrms | ff_hot | 3.5 uVrms |
-| Input noise, low-power, 0.5 to 250 Hz | at most 5 uVrms | 3.26 uVrms | ff_hot | 3.5 uVrms |
-| Loop phase margin, wide-band | at least 55 deg | 89.9 deg | tt | 70 deg |
-| Loop phase margin, low-power | at least 55 deg | 90.3 deg | tt | 70 deg |
-| Margin difference between modes (stretch) | at most 5 deg | 0.56 deg | ff_hot_rc_high | |
-| CMRR at 50 Hz, wide-band | at least 60 dB | 76.2 dB | ss_cold | 70 dB |
-| CMRR at 50 Hz, low-power | at least 60 dB | 76.8 dB | ss_cold | 70 dB |
-| Test gain less electrode gain, wide-band | within 0.2 dB | 0.019 dB | ff_hot | 0.05 dB |
-| Test gain less electrode gain, low-power | within 0.2 dB | 0.019 dB | ff_hot | 0.05 dB |
-| Supply current at 1.8 V and 27 C, wide-band | at most 120 uA | 39.0 uA | ff process | 60 uA |
-| Supply current at 1.8 V and 27 C, low-power | at most 50 uA | 17.6 uA | ff process | 25 uA |
-| Model gain less transistor gain | within 0.2 dB | not built yet | | |
-| Mode register bench, reset test, flow | | not built yet | | |
+| Row | Specification limit | Figure | Worst at | Margin | Plan target |
+|---|---|---|---|---|---|
+| Whole channel gain, transient, tt | 39.5 to 40.5 dB | 39.97 dB | tt | 0.47 dB | 40 +/- 0.15 dB |
+| Whole channel gain, transient | 39.5 to 40.5 dB | 39.92 dB | ff_hot_rc_high | 0.42 dB | 40 +/- 0.15 dB |
+| Midband gain, wide-band | 39.5 to 40.5 dB | 39.97 dB | ff_hot | 0.47 dB | 40 +/- 0.15 dB |
+| Midband gain, low-power | 39.5 to 40.5 dB | 39.93 dB | ff_hot_rc_high | 0.43 dB | 40 +/- 0.15 dB |
+| Lower corner, wide-band | at most 0.5 Hz | 0.0075 Hz | ff_hot | 0.49 Hz | 0.3 Hz at ff_hot |
+| Lower corner, low-power | at most 0.5 Hz | 0.0076 Hz | ff_hot | 0.49 Hz | 0.3 Hz at ff_hot |
+| Upper corner, wide-band | at least 2 kHz | 2.56 kHz | ff_hot_rc_high | 0.56 kHz | 4 kHz |
+| Upper corner, low-power | at least 250 Hz | 855 Hz | ff_hot_rc_high | 605 Hz | 1 kHz |
+| Input noise, wide-band, 0.5 Hz to 2 kHz | at most 5 uVrms | 3.73 uVrms | ff_hot | 1.27 uVrms | 3.5 uVrms |
+| Input noise, low-power, 0.5 to 250 Hz | at most 5 uVrms | 3.27 uVrms | ff_hot | 1.73 uVrms | 3.5 uVrms |
+| Loop phase margin, wide-band | at least 55 deg | 89.9 deg | ss_cold_rc_low | 34.9 deg | 70 deg |
+| Loop phase margin, low-power | at least 55 deg | 90.0 deg | ss_cold_rc_low | 35.0 deg | 70 deg |
+| Margin difference between modes (stretch) | at most 5 deg | 0.31 deg | ff_hot_rc_high | 4.69 deg | |
+| CMRR at 50 Hz, wide-band | at least 60 dB | 71.5 dB | ss_cold | 11.5 dB | 70 dB |
+| CMRR at 50 Hz, low-power | at least 60 dB | 74.7 dB | ss_cold | 14.7 dB | 70 dB |
+| Test gain less electrode gain, wide-band | within 0.2 dB | 0.015 dB | ff_hot | 0.185 dB | 0.05 dB |
+| Test gain less electrode gain, low-power | within 0.2 dB | 0.028 dB | ff_hot | 0.172 dB | 0.05 dB |
+| Supply current at 1.8 V and 27 C, wide-band | at most 120 uA | 44.1 uA | ff process | 75.9 uA | 60 uA |
+| Supply current at 1.8 V and 27 C, low-power | at most 50 uA | 19.0 uA | ff process | 31.0 uA | 25 uA |
+| Op-amp phase margin alone, both feedback states (signoff/opamp.toml) | at least 55 deg | 61.3 deg | ss_cold_rc_low | 6.3 deg | |
+| Model gain less transistor gain | within 0.2 dB | not built yet | | | |
+| Mode register bench, reset test, flow | | not built yet | | | |
+
+The CMRR figures replace those of the first channel, whose bench read 6 dB high (doc/failures.rst).
 
 Rows of the project's own:
 
-| Row | Limit | Figure | Worst at |
-|---|---|---|---|
-| Output offset from vdd/2 after the settle pulse | at most 50 mV | 22.7 mV | ff_hot, wide-band |
-| Lower corner at ff_hot on a 1.62 V supply | at most 0.5 Hz | 0.30 Hz | both modes |
-| Residual gain with the inputs shorted | at most -30 dB | -34.5 dB | ss_cold |
-| Loop phase margin with the settle switches closed | at least 55 deg | 58.8 deg | ss_cold_rc_low |
+| Row | Limit | Figure | Worst at | Margin |
+|---|---|---|---|---|
+| Output offset from vdd/2 after the settle pulse, 30 samples at tt, ss_cold, ff_hot | at most 50 mV | 27.7 mV | ff_hot, low-power | 22.3 mV |
+| Output offset at the passive crossings | at most 50 mV | 13.7 mV | ff_hot_rc_high, low-power | 36.3 mV |
+| Lower corner at ff_hot on a 1.62 V supply | at most 0.5 Hz | 0.068 Hz | both modes | 0.43 Hz |
+| Residual gain with the inputs shorted | at most -30 dB | -34.5 dB | ss_cold_rc_low | 4.5 dB |
+| Loop phase margin with the settle switches closed | at least 55 deg | 61.3 deg | ss_cold_rc_low | 6.3 deg |
+| Output offset with atb held at 0 V or vdd through 1 kOhm | at most 50 mV | 17.8 mV | ff_hot, low-power | 32.2 mV |
+| vcm shift with atb held at 0 V or vdd through 1 kOhm | at most 5 mV | 0.44 mV | ff_hot_rc_high | 4.56 mV |
+| THD, 5 mV-peak sine at 40 Hz, wide-band | at most 0.2% | 0.031% | ff_hot_rc_high | 0.169% |
+| THD, 5 mV-peak sine at 40 Hz, low-power | at most 0.2% | 0.197% | ff_hot_rc_high | 0.003% |
+| Output mean shift under that sine, wide-band | at most 10 mV | 0.11 mV | tt | 9.89 mV |
+| Output mean shift under that sine, low-power | at most 10 mV | 0.67 mV | ff_hot_rc_high | 9.33 mV |
+| Baseline 50 ms after a 5 mV, 2 ms pulse, input-referred | at most 20 uV | 1.15 uV | ff_hot | 18.9 uV |
+| Output peak of that pulse | at least 0.45 V | 0.499 V | ff_hot | 0.049 V |
+| CMRR with 100 mV peak of 50 Hz on both electrodes, wide-band, 4 samples | at least 60 dB | 81.7 dB | ss_cold | 21.7 dB |
+| The same, low-power, 4 samples | at least 60 dB | 84.5 dB | ff_hot | 24.5 dB |
+| The same at the passive crossings | at least 60 dB | 85.0 dB | ss_cold_rc_low | 25.0 dB |
+| Output-stage ratio against tail ratio between modes | at most 5% | 2.48% | ss_cold | 2.52% |
 
-Open items stand in `signoff/pending`: the Verilog-A model, the mode register's own bench and
-flow, the drawn op-amp, the planted faults, the production-test script and the datasheet.
+`signoff run signoff/opamp.toml` ends SIGNOFF PASS: Magic DRC, the kit's KLayout deck, netgen
+LVS and the extraction pass on the drawn core (39,707 um2, doc/opamp_layout.png), and opamp_pm
+holds at every corner in both modes. `signoff run signoff/biopreamp.toml` ends SIGNOFF OPEN. The
+open items stand in `signoff/pending`: the Verilog-A model and its bench, the mode register's own
+bench and flow, the planted faults in the model-moving circuit and in the logic, the
+production-test script and the datasheet.
 
 ## Commands
 
@@ -77,6 +98,17 @@ Run the whole channel at the typical corner and print its figures:
 Build everything, run the tests and sign off every configuration (this is what `.ci/run` calls):
 
     make check
+
+Draw the op-amp core into build/layout/ (Magic batch, from the kit's device generators), and plot
+it into doc/opamp_layout.png:
+
+    make layout layout-png
+
+Run the mismatch records that are too long for CI (gain, injection and settle-loop margin with
+30 samples at ss_cold and ff_hot, output offset with 30 samples at the passive crossings) and the
+op-amp's saturation margins on its schematic:
+
+    make records
 
 `signoff` is a tool the project needs; it is on the design machines and in CI, and `signoff help`
 describes it. The last line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed
@@ -107,9 +139,10 @@ pin. doc/channel.rst explains why, with the test port's frame.
 | spice/ | one SPICE subcircuit a block, and the generated top with its generator |
 | rtl/ | the mode register and its synthesis to kit cells |
 | benches/ | ngspice decks and the measurement code they call |
-| signoff/ | the sign-off configuration, the copied lock and the pending list |
-| tests/ | pytest tests, own inputs in tests/cases/ |
+| layout/ | the Magic script of the op-amp core and its plot script |
+| signoff/ | the sign-off configurations, the copied lock, the pending list, and the record configuration in signoff/records/ that `make records` runs outside CI |
+| tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes, the review table and the failures met |
 
-The tools come with the machine: ngspice 45, Yosys with read_slang, Icarus Verilog and the
-SKY130 kit under `$PDK_ROOT`. `.ci/run` installs pytest and numpy from PyPI.
+The tools come with the machine: ngspice 45, Yosys with read_slang, Icarus Verilog, Magic,
+Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs pytest and numpy from PyPI.
