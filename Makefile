@@ -5,20 +5,28 @@ SIGNOFF  ?= signoff
 
 export PDK_ROOT
 
-.PHONY: all spice test signoff check typical records
+.PHONY: all spice flow model test signoff check typical records records-model production-test
 
 all: spice
 
 # MODE REGISTER
-spice: build/spice/mode_reg.spice
+spice: build/rtl/mode_reg.v build/spice/mode_reg.spice
 
 # abc hangs when TMPDIR is long or TERM is dumb, so both are overridden here.
 build/rtl/mode_reg.v: rtl/mode_reg.sv rtl/synth.tcl
 	mkdir -p $(@D)
 	TMPDIR=/tmp TERM=xterm $(YOSYS) -q -l build/rtl/mode_reg.log -c rtl/synth.tcl
 
-build/spice/mode_reg.spice: build/rtl/mode_reg.v rtl/netlist_to_spice.py
-	$(PYTHON) rtl/netlist_to_spice.py $< $@
+# ROUTED MODE REGISTER
+# The flow script empties build/flow and writes the routed JSON last.
+flow: build/flow/mode_reg_routed.json
+
+build/flow/mode_reg_routed.json: rtl/mode_reg.sv $(wildcard flow/*)
+	flow/run.sh
+
+# The channel simulates the routed netlist, with its pins in the channel's order.
+build/spice/mode_reg.spice: build/flow/mode_reg_routed.json rtl/netlist_to_spice.py
+	$(PYTHON) rtl/netlist_to_spice.py --ports "test_clk test_data rst_n settle short_en inject_en monitor_en" $< $@
 
 # TESTS AND SIGN-OFF
 test: spice
@@ -34,6 +42,10 @@ check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# PRODUCTION TEST
+production-test: spice
+	$(PYTHON) tools/production_test.py tests/cases/production/nominal.vec --out build/production
+
 # WHOLE CHANNEL AT THE TYPICAL CORNER
 typical: spice
 	@for bench in ac noise loop opamp_loop bias cmrr cm_range function inject supply isolation linearity pulse; do \
@@ -42,10 +54,23 @@ typical: spice
 
 # RECORDS
 # too long for CI, or tied to the schematic's device names; doc/design_review.rst keeps the figures
-records: spice layout
+records: spice layout records-model
 	$(SIGNOFF) sim signoff/records/records.toml ac inject loop --corner ss_cold,ff_hot --out build/records/extremes
 	$(SIGNOFF) sim signoff/records/records.toml supply --corner ff_hot_rc_high,ss_cold_rc_low --out build/records/crossings
 	$(SIGNOFF) sim signoff/records/records.toml opamp_op --schematic --corner tt,ss_cold,ff_hot,ff_hot_rc_high,ss_cold_rc_low --at mode=1,0 --out build/records/margins
+
+# the model's long records, from a card that the model bench derives at tt
+records-model: spice layout
+	$(SIGNOFF) sim signoff/biopreamp.toml model --corner tt --out build/records/model
+	$(PYTHON) benches/model/records.py build/records/model/spec/model/tt/model_card.spice --out build/records/long \
+		--note doc/model_records.rst --source "The card came from the model bench of commit $$(git rev-parse --short HEAD)."
+
+# CHANNEL MODEL
+model: build/model/biopreamp.osdi
+
+build/model/biopreamp.osdi: model/biopreamp.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # OP-AMP LAYOUT
 MAGIC      ?= magic

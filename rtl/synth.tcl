@@ -5,7 +5,12 @@ if {[info exists ::env(PDK_ROOT)]} {
     set pdk_root /opt/pdk
 }
 set liberty $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-set netlist $root/build/rtl/mode_reg.v
+if {[info exists ::env(SYNTH_OUT)]} {
+    set out_dir [file normalize $::env(SYNTH_OUT)]
+} else {
+    set out_dir $root/build/rtl
+}
+set netlist $out_dir/mode_reg.v
 
 # abc hangs when TMPDIR is long or TERM is dumb, so both are overridden.
 set ::env(TMPDIR) /tmp
@@ -33,3 +38,4 @@ yosys check -assert -noinit
 file mkdir [file dirname $netlist]
 yosys tee -o [file rootname $netlist].stat stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec $netlist
+yosys write_json $out_dir/mode_reg.json
