@@ -22,10 +22,12 @@ cen en inn 47n
 * Gain fits over 2.1 periods: wide-band 5 to 57.5 ms, low-power 67.5 to 120 ms. The shorted
 * output from 142.5 to 195 ms is written beside the low-power output of three periods earlier,
 * so the fit of one against the other is the shorted gain less the low-power gain.
+* The 50 us step limit, 500 steps a period at 40 Hz, moved no figure by more than 0.1 dB
+* against 20 us at tt.
 .save v(ep) v(en) v(out)
 .control
 set wr_singlescale
-tran 10u 195m 0 20u
+tran 10u 195m 0 50u
 linearize v(ep) v(en) v(out)
 set grid = $curplot
 wrdata function.txt v(ep)-v(en) v(out)

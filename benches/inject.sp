@@ -38,10 +38,12 @@ rpark parked atb 1k
 * Each step is the mean of out over 2 to 4 ms after it less that over 2 ms before it: the
 * electrode step at 10 ms, the atb step at 22 ms. The windows are kept close to the steps because
 * the high-pass droop is not the same for the two steps and is large at ff_hot.
+* The 50 us step limit moved gain_delta_db by less than 0.001 dB against 20 us (tt and ff_hot,
+* both modes); the clock edges still get their own short steps.
 .save v(out)
 .control
 set wr_singlescale
-tran 10u 26m 0 20u
+tran 10u 26m 0 50u
 linearize v(out)
 wrdata inject.txt v(out)
 .endc

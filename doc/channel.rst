@@ -42,7 +42,8 @@ Blocks
        is the narrow, long gate that faces atb.
    * - mode register
      - rtl/mode_reg.sv
-     - Keyed 14-bit sliding window, synthesised to sky130_fd_sc_hd by ``make spice``.
+     - Keyed 14-bit sliding window. ``make spice`` routes it with the kit's OpenROAD flow on
+       sky130_fd_sc_hd (flow/) and the channel simulates the routed netlist.
    * - top
      - spice/biopreamp.spice
      - Written by spice/gen_biopreamp.py: the capacitor array, the switches and the blocks.

@@ -69,15 +69,15 @@ Findings
      - Clearing the shift register after a load can swallow the next frame.
      - minor
      - No clear; the register is a sliding window.
-     - tests/cases/mode_reg_tb.sv (short frame, then a full frame)
-     - passes in Icarus, RTL and gate level
+     - logic_sim bench (a frame short by one edge at each position, then a full frame)
+     - met (row logic_bench, RTL and synthesised netlist)
    * - DR-8
      - The gain and bandwidth budgets ignored the low second-stage gain into 22 kOhm.
      - minor
      - A2 is budgeted per mode and corner. An op-amp test deck that is not kept in the project
        read 78 to 87 dB of DC open-loop gain at every corner, crossing and mode.
-     - rows gain, f_high; model bench (later)
-     - met; model bench pending
+     - rows gain, f_high; model bench (a0 and gbw of each mode at every corner)
+     - met
    * - 2nd-1
      - Closing the settle switches raises the feedback factor from 1/102 to 1, and the loop
        then crosses near the pole of the switch resistance and the input capacitance.
@@ -197,6 +197,33 @@ in a clean clone at commit 417a8a4, with the op-amp extracted, unless a row name
      - opamp_op bench in the records, on the schematic
      - 60 mV or more everywhere but ff_hot_rc_high in low-power mode, where xmp2 keeps 44 mV
        and xmp1 sits at the edge (margins below)
+   * - DR-17
+     - The model's input noise is the op-amp's own fit of white and flicker noise, so it leaves
+       out the pseudo-resistor and junction noise on p and n. At tt it reads 2.7 uVrms over
+       0.5 Hz to 2 kHz where the transistor channel reads 3.7 uVrms.
+     - minor
+     - None in the model. The noise rows are judged on the transistors, and the datasheet and
+       doc/model_records.rst say that the model's noise reads low.
+     - rows noise_wb, noise_lp on the channel
+     - open, written down
+   * - DR-18
+     - The mode register's shift chain holds only 0.11 ns of hold slack at the fast corner
+       after routing.
+     - minor
+     - The flow repairs hold at both corners with a 0.1 ns margin, and the gate-level bench runs
+       the synthesised netlist with unit delays. Hold is judged at ff_n40C_1v95, the kit's
+       fastest Liberty.
+     - row flow_hold (logic_flow bench)
+     - met (0.113 ns)
+   * - DR-19
+     - A slip in the NMOS cascode bias resistor (11 um for 110 um) drops the op-amp's
+       low-power open-loop gain from 91 to 54 dB, and the model tracks it, so the model row
+       alone cannot catch a circuit fault.
+     - major
+     - The planted fault cascode_bias_resistor is judged by gain_lp, which falls to 38.4 dB at
+       tt, not by the model rows.
+     - planted fault cascode_bias_resistor; row gain_lp
+     - met
 
 Records outside CI
 ------------------

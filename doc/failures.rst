@@ -225,6 +225,32 @@ The cmrr deck drove 0.5 V at 0 and 180 degrees for the differential run (1 V dif
 without the inputs. Each run now writes its input beside its output and each gain is divided
 by its own drive. A measure test feeds 1 V against 0.5 V and fails on the raw ratio.
 
+Model transient stopped on the vcm branch
+-----------------------------------------
+
+The first Verilog-A model held the op-amp's one-pole state on a node referred to vcm, with a
+1 S conductance and a pole capacitor of tens of millifarads. The 10 s ECG-like record then
+stopped with "timestep too small" on the vcm branch at 4.6 ms, and at 43 to 67 ms with gear or
+a tighter reltol. The capacitor's current flowed through the voltage source that sets vcm. The
+state node is now referred to ground and vcm is added at the output, and the record runs through.
+One attempt.
+
+Open-loop sweep of the low-power op-amp
+---------------------------------------
+
+The model bench first took the op-amp's output swing from a DC sweep of its input across the
+offset, open loop. At tt the wide-band sweep finished and the low-power sweep was still stepping
+after nine minutes. Two operating points, 50 mV each side of vcm, give the same swing in a few
+seconds. One attempt.
+
+Noise fit with a negative white term
+------------------------------------
+
+With the planted cascode-bias fault the op-amp's input noise is flicker from 0.5 Hz up to a tenth
+of its gain-bandwidth, and the least-squares fit of white plus flicker gave a white term of
+-6.9e-15 V2/Hz, which the model bench rejected. The fit now keeps both terms at or above zero
+and refits the other term alone where one goes negative. One attempt.
+
 Simulation
 ----------
 
@@ -246,3 +272,14 @@ Simulation
   the extraction renumbers them. The bench now writes every device's current with ``show``, and
   measure.py finds the tail and output devices by their nets in the netlist that ran. On the
   schematic and the extraction at tt the ratio mismatch reads 2.64% and 2.29%.
+- signoff serves a command bench only the subcircuits of the cells it lists, so the model bench's
+  channel met an unknown tgate_n (which shares spice/tgate.spice with the listed tgate). The bench
+  adds the subcircuits of the channel's own files that the served netlist lacks.
+- A command bench whose `cell` is set gives no figures unless the command reads
+  $SIGNOFF_NETLIST. logic_sim therefore has no `cell`, and logic_flow compares the routed
+  netlist's cells with the mode_reg subcircuit that signoff serves.
+- ORFS's 6_final.v leaves out antenna diodes with the fill and tap cells, and OpenROAD writes
+  ports in alphabetical order. The routed netlist is written from 6_final.odb, and the converter
+  takes the channel's pin order with --ports.
+- Icarus cannot elaborate the kit's cell timing views with -gspecify. The gate-level logic bench
+  uses the functional views with a 1 ns unit delay, without which the shift chain raced.

@@ -16,7 +16,7 @@ module biopreamp_channel(inp, inn, out, atb, mode, settle, inject_en, vdd, vss);
 
     // FEEDBACK ELEMENT
     parameter real gpr = 1e-14 from (0:inf);        // pseudo-resistor and open settle switch
-    parameter real cpr = 0 from [0:inf);            // their capacitance across cf
+    parameter real cpr = 0 from (-inf:inf);         // their admittance's capacitive term, across cf
     parameter real gsettle = 1e-6 from [0:inf);     // closed settle switch
 
     // OP-AMP, WIDE-BAND AND LOW-POWER

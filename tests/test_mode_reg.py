@@ -8,9 +8,12 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches/logic"))
+import logic_sim  # noqa: E402
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 CELL_LIBRARY = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd"
-TESTBENCH = ROOT / "tests/cases/mode_reg_tb.sv"
+TESTBENCH = ROOT / "benches/logic/mode_reg_tb.sv"
 ROUTED_NETLIST = ROOT / "build/flow/mode_reg_routed.v"
 ROUTED_JSON = ROOT / "build/flow/mode_reg_routed.json"
 SPICE = ROOT / "build/spice/mode_reg.spice"
@@ -24,17 +27,14 @@ GATE_DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 def run_testbench(sources, work, defines=()):
     image = work / "mode_reg_tb.vvp"
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", *defines, "-o", str(image), *map(str, sources)],
+        ["iverilog", "-g2012", "-s", "mode_reg_tb", *defines, "-o", str(image), *map(str, sources)],
         capture_output=True, text=True, timeout=300,
     )
     assert compile_run.returncode == 0, compile_run.stderr
-    simulation = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
-    lines = simulation.stdout.strip().splitlines()
-    summary = re.fullmatch(r"(\d+) passed, (\d+) failed", lines[-1]) if lines else None
-    assert summary, simulation.stdout + simulation.stderr
-    assert int(summary.group(1)) > 0
-    assert int(summary.group(2)) == 0, simulation.stdout
-    assert simulation.returncode == 0, simulation.stdout
+    simulation = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    assert simulation.returncode == 0, simulation.stdout + simulation.stderr
+    figures = logic_sim.parse_figures(simulation.stdout)
+    assert figures["failures"] == 0 and figures["unknown_outputs"] == 0, simulation.stdout
 
 
 def kit_cells():

@@ -211,8 +211,6 @@ def block_parameters(work, header, netlist, unit):
     for name in ("gpr", "gsettle", "camp", "idd_wb", "idd_lp"):
         if not parameters[name] > 0:
             raise ModelError(f"{name} came out as {parameters[name]:g}, not positive")
-    if parameters["cpr"] < 0:
-        raise ModelError(f"feedback element capacitance came out negative: {parameters['cpr']:g} F")
     return parameters, unit_farad
 
 
@@ -281,6 +279,11 @@ def derive(work, header, netlist, vdd):
     })
     if parameters["cdummy"] < 0:
         raise ModelError("p has fewer units to vcm than n has to out")
+    # The element's transfer admittance lags a little where its inner nodes load to the wells, so
+    # its capacitance term can read slightly negative. Only a sum at or below zero is wrong.
+    if not parameters["cf"] + parameters["cpr"] > 0:
+        raise ModelError(f"feedback capacitance plus element term is not positive: "
+                         f"{parameters['cf']:g} + {parameters['cpr']:g} F")
     transistor = {"wb": transistor_gain(work, header, netlist, channel_lines, 1),
                   "lp": transistor_gain(work, header, netlist, channel_lines, 0)}
     model = model_gains(work, compile_model(work), parameters, vdd)

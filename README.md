@@ -104,9 +104,20 @@ it into doc/opamp_layout.png:
 
     make layout layout-png
 
+Run the production test on the transistor channel from the nominal tester vectors
+(doc/production_test.rst):
+
+    make production-test
+
+Route the mode register with the kit's OpenROAD flow into build/flow/ (`make spice` does this
+too, since the channel simulates the routed netlist):
+
+    make flow
+
 Run the mismatch records that are too long for CI (gain, injection and settle-loop margin with
 30 samples at ss_cold and ff_hot, output offset with 30 samples at the passive crossings) and the
-op-amp's saturation margins on its schematic:
+op-amp's saturation margins on its schematic, and the model's 10 s ECG-like record and full-band
+noise spectrum (`make records-model`, which writes doc/model_records.rst):
 
     make records
 
@@ -137,7 +148,10 @@ pin. doc/channel.rst explains why, with the test port's frame.
 | Folder | Content |
 |---|---|
 | spice/ | one SPICE subcircuit a block, and the generated top with its generator |
-| rtl/ | the mode register and its synthesis to kit cells |
+| rtl/ | the mode register, its synthesis to kit cells and the netlist converter |
+| flow/ | the OpenROAD flow set-up of the mode register and its bench |
+| model/ | the Verilog-A model of the channel |
+| tools/ | the production test, its vector generator and the datasheet's table and plot scripts |
 | benches/ | ngspice decks and the measurement code they call |
 | layout/ | the Magic script of the op-amp core and its plot script |
 | signoff/ | the sign-off configurations, the copied lock, the pending list, and the record configuration in signoff/records/ that `make records` runs outside CI |
@@ -145,4 +159,6 @@ pin. doc/channel.rst explains why, with the test port's frame.
 | doc/ | design notes, the review table and the failures met |
 
 The tools come with the machine: ngspice 45, Yosys with read_slang, Icarus Verilog, Magic,
-Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs pytest and numpy from PyPI.
+Netgen, KLayout, OpenVAF, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (or
+/opt/orfs/flow) and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs pytest and numpy from
+PyPI. The datasheet's plot script also needs matplotlib, which CI does not run.
