@@ -283,3 +283,6 @@ Simulation
   takes the channel's pin order with --ports.
 - Icarus cannot elaborate the kit's cell timing views with -gspecify. The gate-level logic bench
   uses the functional views with a 1 ns unit delay, without which the shift chain raced.
+- With the tests beside the sign-off (`make -j2 check`), the parent's jobserver reached the stock
+  flow's makefile, which then stopped on a missing floorplan SDC. flow/run.sh clears MAKEFLAGS
+  before it calls the flow.

@@ -12,6 +12,9 @@ liberty=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 # abc hangs when TMPDIR is long or TERM is dumb
 export TMPDIR=/tmp TERM=xterm
 
+# The stock flow's makefile is not safe in parallel, so a caller's -j must not reach it.
+unset MAKEFLAGS MFLAGS
+
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"

@@ -89,7 +89,8 @@ def phase(start, mode_level, name):
 def vectors():
     wide, end = phase(0, SUPPLY, "wide-band")
     low, _ = phase(end, "0", "low-power")
-    return "\n".join(wide + low).rstrip("\n") + "\n"
+    head = ["# Written by tools/production_vectors.py; edit that script, not this file.", ""]
+    return "\n".join(head + wide + low).rstrip("\n") + "\n"
 
 
 def main():
