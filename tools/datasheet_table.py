@@ -78,7 +78,7 @@ def table_lines(configurations, run_root):
             typical = [value for corner, value in found if corner == "tt"]
             corners = sorted({corner for corner, _ in found})
             about = row["about"] + (" (stretch)" if row.get("stretch") else "")
-            if row.get("samples"):
+            if row.get("samples") and "mismatch" not in about:
                 about += f", worst of {row['samples']} mismatch samples"
             bench = row["figure"].split(".")[0]
             lines += [f"   * - {about}", f"     - {limit_text(row)}",

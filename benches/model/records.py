@@ -133,7 +133,7 @@ def noise_spectrum(work, osdi, card, vdd):
 
 
 NOTE_HEAD = """Records on the channel model
-===========================
+============================
 
 This note is written by ``benches/model/records.py`` (``make records``), from the model card that the
 model bench derived at tt. {source}
@@ -141,7 +141,8 @@ model bench derived at tt. {source}
 The ECG-like record is 10 s of beats at 72 per minute with a 1.2 mV R wave and a 5 mV, 2 ms pacing
 pulse before every fourth beat, on a 300 mV electrode offset and 100 mV of 50 Hz common mode, through
 10 kOhm and 47 nF a side. It is judged from 1 s on. The residual is the output less the fitted gain
-times the input, referred to the input. The noise is that of the op-amp's own fit (white and
+times the input, referred to the input. Most of it lies within 10 ms of the pacing pulses, whose
+edges the upper corner rounds, more so in low-power mode. The noise is that of the op-amp's own fit (white and
 flicker), so it leaves out the pseudo-resistor and junction noise that the transistor noise bench
 adds, and reads below that bench's figures.
 
@@ -154,7 +155,7 @@ adds, and reads below that bench's figures.
 
 
 def write_note(path, figures, source):
-    lines = [NOTE_HEAD.format(source=source)]
+    lines = [NOTE_HEAD.format(source=source).rstrip("\n")]
     for name, value in figures:
         lines.append(f"   * - {name}\n     - {value:.4g}")
     path.write_text("\n".join(lines) + "\n")

@@ -24,7 +24,8 @@ on an analog test bus.
 
 ## Results
 
-All figures are from one run of `make check` in a clean clone at commit 417a8a4. The op-amp is
+All figures are from one run of `.ci/run` (`make -j2 check`) in a clean clone at commit 971d68e,
+in 27 minutes on 8 cores. The op-amp is
 simulated as its Magic extraction (capacitance only) in every channel bench, and the other blocks
 as schematics with estimated wire and bottom-plate loads. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their
@@ -50,13 +51,18 @@ limit. Lower corners at tt and ss_cold lie below the 1 mHz start of the sweep.
 | Margin difference between modes (stretch) | at most 5 deg | 0.31 deg | ff_hot_rc_high | 4.69 deg | |
 | CMRR at 50 Hz, wide-band | at least 60 dB | 71.5 dB | ss_cold | 11.5 dB | 70 dB |
 | CMRR at 50 Hz, low-power | at least 60 dB | 74.7 dB | ss_cold | 14.7 dB | 70 dB |
-| Test gain less electrode gain, wide-band | within 0.2 dB | 0.015 dB | ff_hot | 0.185 dB | 0.05 dB |
-| Test gain less electrode gain, low-power | within 0.2 dB | 0.028 dB | ff_hot | 0.172 dB | 0.05 dB |
+| Test gain less electrode gain, wide-band | within 0.2 dB | 0.014 dB | ff_hot | 0.186 dB | 0.05 dB |
+| Test gain less electrode gain, low-power | within 0.2 dB | 0.026 dB | ff_hot | 0.174 dB | 0.05 dB |
 | Supply current at 1.8 V and 27 C, wide-band | at most 120 uA | 44.1 uA | ff process | 75.9 uA | 60 uA |
 | Supply current at 1.8 V and 27 C, low-power | at most 50 uA | 19.0 uA | ff process | 31.0 uA | 25 uA |
 | Op-amp phase margin alone, both feedback states (signoff/opamp.toml) | at least 55 deg | 61.3 deg | ss_cold_rc_low | 6.3 deg | |
-| Model gain less transistor gain | within 0.2 dB | not built yet | | | |
-| Mode register bench, reset test, flow | | not built yet | | | |
+| Model midband gain less transistor gain, wide-band | within 0.2 dB | 0.0016 dB | ff_hot | 0.198 dB | |
+| Model midband gain less transistor gain, low-power | within 0.2 dB | 0.0023 dB | ff_hot | 0.198 dB | |
+| Mode register bench, failed checks (RTL and synthesised netlist) | 0 | 0 | | | |
+| Mode register reset test, unknown outputs | 0 | 0 | | | |
+| Routed mode register, setup slack at slow and fast corners | at least 0 ns | 17.34 ns | slow | 17.34 ns | |
+| Routed mode register, hold slack at slow and fast corners | at least 0 ns | 0.113 ns | fast | 0.113 ns | |
+| Routed mode register, routing DRC and antenna violations | 0 | 0 | | | |
 
 The CMRR figures replace those of the first channel, whose bench read 6 dB high (doc/failures.rst).
 
@@ -64,7 +70,7 @@ Rows of the project's own:
 
 | Row | Limit | Figure | Worst at | Margin |
 |---|---|---|---|---|
-| Output offset from vdd/2 after the settle pulse, 30 samples at tt, ss_cold, ff_hot | at most 50 mV | 27.7 mV | ff_hot, low-power | 22.3 mV |
+| Output offset from vdd/2 after the settle pulse, 30 samples at tt, ss_cold, ff_hot | at most 50 mV | 27.6 mV | ff_hot, low-power | 22.4 mV |
 | Output offset at the passive crossings | at most 50 mV | 13.7 mV | ff_hot_rc_high, low-power | 36.3 mV |
 | Lower corner at ff_hot on a 1.62 V supply | at most 0.5 Hz | 0.068 Hz | both modes | 0.43 Hz |
 | Residual gain with the inputs shorted | at most -30 dB | -34.5 dB | ss_cold_rc_low | 4.5 dB |
@@ -84,10 +90,15 @@ Rows of the project's own:
 
 `signoff run signoff/opamp.toml` ends SIGNOFF PASS: Magic DRC, the kit's KLayout deck, netgen
 LVS and the extraction pass on the drawn core (39,707 um2, doc/opamp_layout.png), and opamp_pm
-holds at every corner in both modes. `signoff run signoff/biopreamp.toml` ends SIGNOFF OPEN. The
-open items stand in `signoff/pending`: the Verilog-A model and its bench, the mode register's own
-bench and flow, the planted faults in the model-moving circuit and in the logic, the
-production-test script and the datasheet.
+holds at every corner in both modes. `signoff run signoff/biopreamp.toml` ends SIGNOFF PASS as
+well, with every locked row and every row of the project's own met and the three planted faults
+of that configuration caught. signoff/pending is empty.
+
+The model rows compare the Verilog-A model (model/biopreamp.va) with the transistor channel at
+each corner, from parameters that the model bench derives there. The mode register's figures come
+from benches/logic/ (Icarus, RTL and the synthesised netlist) and from the kit's OpenROAD flow in
+flow/. doc/datasheet.rst holds the full characteristics table of the same run, and
+doc/model_records.rst the model's long records.
 
 ## Commands
 
