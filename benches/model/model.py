@@ -325,8 +325,7 @@ def figures(parameters, unit_farad, transistor, model):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="derive the channel model's parameters at one corner "
                                      "and compare its midband gain with the transistors")
-    parser.add_argument("--card", type=Path, help="also write the model card to this file")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     try:
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
         missing = [name for name in names if not os.environ.get(name)]
@@ -340,8 +339,6 @@ def main(argv=None):
             work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
         card = model_card(parameters)
         (work / "model_card.spice").write_text(card + "\n")
-        if args.card:
-            args.card.write_text(card + "\n")
         for name, value in figures(parameters, unit_farad, transistor, model):
             if not math.isfinite(value):
                 raise ModelError(f"{name} is not finite")

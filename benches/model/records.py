@@ -9,9 +9,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches/model"))
 import measure  # noqa: E402
+import model  # noqa: E402
 
-MODEL_SOURCE = ROOT / "model/biopreamp.va"
 TIMEOUT_S = 1800
 
 # ECG-LIKE RECORD
@@ -72,7 +73,6 @@ def deck_head(title, osdi, card, vdd):
 def ecg_record(work, osdi, card, vdd, wide):
     time = np.arange(0, RECORD_S + STEP_S / 2, STEP_S)
     differential = 1e-3 * ecg_mv(time)
-    common = 1e-3 * (ELECTRODE_OFFSET_MV + COMMON_MV * np.sin(2 * math.pi * MAINS_HZ * time))
     # the common mode is a sine, so it is a source of its own rather than more PWL points
     lines = deck_head(f"ECG-like record on the channel model, {'wide-band' if wide else 'low-power'} mode",
                       osdi, card, vdd)
@@ -90,7 +90,7 @@ def ecg_record(work, osdi, card, vdd, wide):
     run(deck, work)
     sim_time, (out,) = measure.read_wrdata(work / "record.txt", "r")
     expected = np.interp(sim_time, time, differential)
-    return sim_time, out, expected, common
+    return sim_time, out, expected
 
 
 def record_figures(sim_time, out, expected, vdd, vcm_ratio):
@@ -175,21 +175,20 @@ def main(argv=None):
             raise RecordError(f"{args.card} is not a model card of the channel")
         vcm_ratio = float(card.split("vcm_ratio=")[1].split()[0])
         args.out.mkdir(parents=True, exist_ok=True)
-        osdi = (args.out / "biopreamp.osdi").resolve()
-        subprocess.run(["openvaf", str(MODEL_SOURCE), "-o", str(osdi)], check=True, capture_output=True)
+        osdi = model.compile_model(args.out.resolve())
         results = []
         for mode, wide in (("wb", True), ("lp", False)):
             folder = args.out / f"ecg_{mode}"
             folder.mkdir(exist_ok=True)
-            figures = record_figures(*ecg_record(folder, osdi, card, args.vdd, wide)[:3], args.vdd, vcm_ratio)
+            figures = record_figures(*ecg_record(folder, osdi, card, args.vdd, wide), args.vdd, vcm_ratio)
             results += [(f"ecg_{mode}_{name}", value) for name, value in figures.items()]
         results += [(f"model_{name}", value) for name, value in noise_spectrum(args.out, osdi, card, args.vdd).items()]
         for name, value in results:
             print(f"{name} = {value:.6g}")
         if args.note:
             write_note(args.note, results, args.source)
-    except (RecordError, measure.MeasureError, OSError, ValueError, IndexError,
-            subprocess.CalledProcessError, subprocess.TimeoutExpired) as error:
+    except (RecordError, model.ModelError, measure.MeasureError, OSError, ValueError, IndexError,
+            subprocess.TimeoutExpired) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
     return 0
