@@ -251,6 +251,15 @@ of its gain-bandwidth, and the least-squares fit of white plus flicker gave a wh
 -6.9e-15 V2/Hz, which the model bench rejected. The fit now keeps both terms at or above zero
 and refits the other term alone where one goes negative. One attempt.
 
+Model bench stopped at ff_hot on the element's capacitance
+-----------------------------------------------------------
+
+The first whole run with the model bench gave no model_wb or model_lp value at ff_hot and
+ff_hot_rc_high. The bench had rejected a negative capacitance term of the feedback element,
+-0.0099 fF against Cf's 263 fF. The element's transfer admittance lags a little, because its
+inner nodes load to the wells, so a small negative term is real. The bench now rejects only a
+sum of Cf and that term at or below zero. One attempt.
+
 Simulation
 ----------
 
