@@ -5,6 +5,17 @@ SIGNOFF  ?= signoff
 
 export PDK_ROOT
 
+# BENCHES OF MAKE TYPICAL
+# signoff sim cannot list a configuration's benches, so they are named here, and a test checks
+# that every bench of every configuration is. Each bench runs at tt with nominal matching, in the
+# modes that its configuration's rows set. The rows of cmrr all take mismatch samples, so it gets
+# both modes from --at instead.
+TYPICAL_CHANNEL    = ac noise loop bias cm_range function inject supply isolation linearity pulse dc_hold recover \
+                     overload step model logic_sim logic_flow
+TYPICAL_BOTH_MODES = cmrr
+TYPICAL_OPAMP      = opamp_loop
+TYPICAL_CORES     ?= $(shell nproc)
+
 .PHONY: all spice flow model test signoff check typical records records-model production-test
 
 all: spice
@@ -46,11 +57,17 @@ check: test signoff
 production-test: spice
 	$(PYTHON) tools/production_test.py tests/cases/production/nominal.vec --out build/production
 
-# WHOLE CHANNEL AT THE TYPICAL CORNER
-typical: spice
-	@for bench in ac noise loop opamp_loop bias cmrr cm_range function inject supply isolation linearity pulse; do \
-		$(SIGNOFF) sim signoff/biopreamp.toml $$bench --corner tt || exit 1; \
-	done
+# EVERY BENCH AT THE TYPICAL CORNER
+# Each group runs even when one before it fails, and the target fails at the end. opamp_loop
+# takes its modes from the row in signoff/opamp.toml.
+TYPICAL_SIM = --corner tt --samples 0 -j $(TYPICAL_CORES)
+
+typical: spice layout
+	@status=0; \
+	$(SIGNOFF) sim signoff/biopreamp.toml $(TYPICAL_CHANNEL) $(TYPICAL_SIM) --out build/typical/channel || status=1; \
+	$(SIGNOFF) sim signoff/biopreamp.toml $(TYPICAL_BOTH_MODES) $(TYPICAL_SIM) --at mode=1,0 --out build/typical/both_modes || status=1; \
+	$(SIGNOFF) sim signoff/opamp.toml $(TYPICAL_OPAMP) $(TYPICAL_SIM) --out build/typical/opamp || status=1; \
+	exit $$status
 
 # RECORDS
 # too long for CI, or tied to the schematic's device names; doc/design_review.rst keeps the figures
@@ -58,6 +75,7 @@ records: spice layout records-model
 	$(SIGNOFF) sim signoff/records/records.toml ac inject loop --corner ss_cold,ff_hot --out build/records/extremes
 	$(SIGNOFF) sim signoff/records/records.toml supply --corner ff_hot_rc_high,ss_cold_rc_low --out build/records/crossings
 	$(SIGNOFF) sim signoff/records/records.toml opamp_op --schematic --corner tt,ss_cold,ff_hot,ff_hot_rc_high,ss_cold_rc_low --at mode=1,0 --out build/records/margins
+	$(SIGNOFF) sim signoff/records/records.toml hold_long --corner ff_hot,tt --out build/records/hold_long
 
 # the model's long records, from a card that the model bench derives at tt
 records-model: spice layout

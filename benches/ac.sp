@@ -5,6 +5,7 @@ Differential AC response of the channel
 
 .param settle_level=0
 .include channel_static.inc
+.include settle_state.inc
 
 * ELECTRODES
 vp ep half dc 0 ac 0.5

@@ -24,9 +24,3 @@ xmonitor2 monitorb 0 0 vdd vdd monitor_en sky130_fd_sc_hd__inv_1
 rl out half 22k
 cl out half 13.5p
 ratb atb half 1meg
-
-* SETTLE STATE
-* The pseudo-resistors leave p and n too weakly tied for a DC solution at 1e-15 gmin. These
-* stand for what the settle pulse leaves (p on vcm, n on out); at 1 mHz they are 6e21 Ohm.
-lholdp xdut.vcm xdut.p 1e24
-lholdn out xdut.n 1e24

@@ -4,6 +4,7 @@ Common-mode rejection of the channel at 50 Hz
 .param mode_level={mode}
 .param settle_level=0
 .include channel_static.inc
+.include settle_state.inc
 
 * ELECTRODES
 vp ep half dc 0 ac 0.5

@@ -22,11 +22,15 @@ cen en inn 47n
 * The baseline is the mean of out over 5 to 10 ms. The sine runs 125 ms, in which the first
 * channel's walk reached its size, and distortion and the mean are taken over its last two
 * periods, 85 to 135 ms.
-.save v(out)
+* recover's fires are counted from 5 ms, after its own hold at power-up
+.save v(out) v(xdut.xchannel.xrecover.fire)
+.csparam supply = {vdd}
 .control
 set wr_singlescale
 tran 20u 135m 0 20u
-linearize v(out)
+linearize v(out) v(xdut.xchannel.xrecover.fire)
 wrdata linearity.txt v(out)
+let fire = v(xdut.xchannel.xrecover.fire)/supply
+wrdata recover.txt fire
 .endc
 .end

@@ -4,6 +4,7 @@ Loop gain of the channel at the op-amp output, Tian's method
 .param mode_level=1 settle_level=0
 .csparam supply = {vdd}
 .include channel_static.inc
+.include settle_state.inc
 
 * ELECTRODES
 rep half inp 10k

@@ -648,6 +648,138 @@ def peak_excursion(time, signal, start, stop, baseline):
     return float(excursion[np.argmax(np.abs(excursion))])
 
 
+# OPERATING POINT
+
+# When Newton, gmin and source stepping all fail, ngspice takes the end of a
+# 10 us transient as the operating point and says so in the log; a figure from
+# that point is the ramp's, not the circuit's.
+FALLBACK_MARKS = ("Transient op started", "operating point could not be simulated")
+
+
+def op_converged(text):
+    if not text.strip():
+        raise MeasureError("the simulator's log is empty")
+    if "Doing analysis" not in text:
+        raise MeasureError("the simulator's log shows no analysis")
+    return 0 if any(mark in text for mark in FALLBACK_MARKS) else 1
+
+
+# OVERLOAD RECOVERY
+
+# A logic flag is written as its share of the supply, so it is high from one
+# half up. Anything far outside 0 to 1 is another signal in the wrong column.
+def _check_flag(time, flag):
+    time = np.asarray(time, dtype=float)
+    flag = np.asarray(flag, dtype=float)
+    if time.size < 2 or flag.size != time.size:
+        raise MeasureError("a flag needs at least two samples of time and flag")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if flag.min() < -0.25 or flag.max() > 1.25:
+        raise MeasureError(f"flag spans {flag.min():g} to {flag.max():g}, not a share of the supply")
+    return time, flag
+
+
+# Each stretch in which the flag is high, from its rise to its fall, both
+# interpolated at one half. A stretch open at either end of the table starts at
+# -inf or ends at +inf.
+def high_intervals(time, flag):
+    time, flag = _check_flag(time, flag)
+    high = flag >= 0.5
+    rise = -math.inf if high[0] else None
+    intervals = []
+    for index in np.nonzero(high[:-1] != high[1:])[0]:
+        fraction = (0.5 - flag[index]) / (flag[index + 1] - flag[index])
+        crossing = float(time[index] + fraction * (time[index + 1] - time[index]))
+        if high[index + 1]:
+            rise = crossing
+        else:
+            intervals.append((rise, crossing))
+            rise = None
+    if rise is not None:
+        intervals.append((rise, math.inf))
+    return intervals
+
+
+def count_fires(time, flag, start, stop):
+    if not start < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    time, flag = _check_flag(time, flag)
+    if start < time[0] or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s exceeds the table, {time[0]:g} to {time[-1]:g} s")
+    return sum(1 for rise, fall in high_intervals(time, flag) if rise < stop and fall > start)
+
+
+# The level at the first rise of the flag within the window, to read where a
+# ramp trips a detector.
+def level_at_rise(time, level, flag, start, stop):
+    time, flag = _check_flag(time, flag)
+    level = np.asarray(level, dtype=float)
+    if level.size != time.size:
+        raise MeasureError("level and flag differ in length")
+    rises = [rise for rise, _ in high_intervals(time, flag) if start <= rise <= stop]
+    if not rises:
+        raise MeasureError(f"the flag does not rise between {start:g} and {stop:g} s")
+    return float(np.interp(rises[0], time, level))
+
+
+# Time from since, when the flag must be high, to its next fall.
+def hold_time(time, flag, since):
+    for rise, fall in high_intervals(time, flag):
+        if rise <= since < fall:
+            if math.isinf(fall):
+                raise MeasureError(f"the flag high at {since:g} s never falls")
+            return fall - since
+    raise MeasureError(f"the flag is low at {since:g} s")
+
+
+class Recovery(NamedTuple):
+    shift: float
+    start: float
+    end: float
+    release: float
+    fires: int
+
+
+# The overload is read from the drive: it lasts while the drive stands more than
+# half its largest excursion from its level before, and one that lasts to the
+# end of the table is a step that ends where it starts. The level after is the
+# mean over length from delay after the later of that end and the last fall of
+# the flag.
+def recovery_shift(time, drive, out, flag, before, delay, length):
+    time, flag = _check_flag(time, flag)
+    drive = np.asarray(drive, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if drive.size != time.size or out.size != time.size:
+        raise MeasureError("drive, out and flag differ in length")
+    if delay < 0 or length <= 0:
+        raise MeasureError(f"delay {delay:g} s and length {length:g} s do not make a window")
+
+    excursion = np.abs(drive - window_mean(time, drive, *before))
+    peak = excursion.max()
+    if peak == 0:
+        raise MeasureError("no overload on the drive")
+    events = high_intervals(time, excursion / peak)
+    if len(events) != 1:
+        raise MeasureError(f"{len(events)} overloads on the drive, expected one")
+    start, end = events[0]
+    if start < before[1]:
+        raise MeasureError(f"the overload starts at {start:g} s, inside the window before it")
+    if math.isinf(end):
+        end = start
+
+    fires = [(rise, fall) for rise, fall in high_intervals(time, flag) if fall > before[0]]
+    if any(rise < before[1] for rise, _ in fires):
+        raise MeasureError("the flag is high in the window before the overload")
+    if any(math.isinf(fall) for _, fall in fires):
+        raise MeasureError("the flag is still high at the end of the table")
+    release = max((fall for _, fall in fires), default=end)
+
+    after = max(end, release) + delay
+    shift = window_mean(time, out, after, after + length) - window_mean(time, out, *before)
+    return Recovery(float(shift), float(start), float(end), float(release), len(fires))
+
+
 # CURRENTS BY CONNECTION
 
 # Roles of the MOS devices of one subcircuit, found by their nets, so that a
@@ -917,6 +1049,44 @@ def _pulse(args):
             (_label(args.name, "peak_v"), peak_excursion(time, signal, *args.during, before))]
 
 
+def _window_edges(args):
+    time, (level, flag, current) = read_wrdata(args.file, "rrr")
+    holds = []
+    figures = []
+    for side, (start, stop) in (("high", args.high), ("low", args.low)):
+        figures.append((f"window_{side}_v", level_at_rise(time, level, flag, start, stop)))
+        holds.append((side, 1e6 * hold_time(time, flag, stop)))
+    figures += [(f"hold_{side}_us", value) for side, value in holds]
+    figures += [("hold_min_us", min(value for _, value in holds)),
+                ("hold_max_us", max(value for _, value in holds)),
+                ("idle_ua", 1e6 * window_mean(time, current, *args.idle))]
+    return figures
+
+
+def _recovery(args):
+    time, (drive, out, flag) = read_wrdata(args.file, "rrr")
+    if args.gain == 0 or not math.isfinite(args.gain):
+        raise MeasureError(f"gain {args.gain:g} cannot refer the shift to the input")
+    result = recovery_shift(time, drive, out, flag, args.before, args.delay, args.length)
+    scale = {"uv": 1e6, "mv": 1e3}[args.unit]
+    return [(_label(args.name, f"shift_{args.unit}"), abs(result.shift / args.gain) * scale),
+            (_label(args.name, "release_ms"), 1e3 * (max(result.end, result.release) - result.end)),
+            (_label(args.name, "fires"), result.fires)]
+
+
+def _fires(args):
+    time, signal = _column(args)
+    stop = time[-1] if args.stop is None else args.stop
+    return [(_label(args.name, "fires"), count_fires(time, signal, args.start, stop))]
+
+
+def _converged(args):
+    path = Path(args.file)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    return [("op_converged", op_converged(path.read_text(errors="replace")))]
+
+
 def _parser():
     parser = argparse.ArgumentParser(prog="measure.py",
                                      description="Figures from ngspice wrdata tables.")
@@ -1029,6 +1199,41 @@ def _parser():
     pulse.add_argument("--column", type=int, default=1, help="signal column after the time, from 1")
     pulse.add_argument("--name", default="", help="leading part of every figure name")
     pulse.set_defaults(run=_pulse)
+
+    window = kinds.add_parser("window", help="window edges, hold times and idle current of the overload detector")
+    window.add_argument("file", help="time, out less vcm, settle as a share of the supply, supply current")
+    window.add_argument("--high", nargs=2, type=float, required=True, metavar=("START", "STOP"),
+                        help="ramp of out above vcm, in s; out returns to vcm at STOP")
+    window.add_argument("--low", nargs=2, type=float, required=True, metavar=("START", "STOP"),
+                        help="ramp of out below vcm, in s; out returns to vcm at STOP")
+    window.add_argument("--idle", nargs=2, type=float, required=True, metavar=("START", "STOP"),
+                        help="window of the idle current, in s")
+    window.set_defaults(run=_window_edges)
+
+    recovery = kinds.add_parser("recovery", help="shift of out after an overload, taken after recover lets go")
+    recovery.add_argument("file", help="time, differential drive, out, recover's flag as a share of the supply")
+    recovery.add_argument("--before", nargs=2, type=float, required=True, metavar=("START", "STOP"),
+                          help="baseline window ahead of the overload, in s")
+    recovery.add_argument("--delay", type=float, required=True,
+                          help="from the later of the overload's end and recover's release to the window after, in s")
+    recovery.add_argument("--length", type=float, default=5e-3, help="length of the window after, in s")
+    recovery.add_argument("--gain", type=float, default=1.0, help="gain that refers the shift to the input")
+    recovery.add_argument("--unit", choices=("uv", "mv"), default="uv")
+    recovery.add_argument("--name", default="", help="leading part of every figure name")
+    recovery.set_defaults(run=_recovery)
+
+    fires = kinds.add_parser("fires", help="number of times a flag is high within a window")
+    fires.add_argument("file", help="time and flags, each a share of the supply")
+    fires.add_argument("--start", type=float, required=True, help="window start in s")
+    fires.add_argument("--stop", type=float, help="window stop in s, default the end of the table")
+    fires.add_argument("--column", type=int, default=1, help="signal column after the time, from 1")
+    fires.add_argument("--name", default="recover", help="leading part of the figure name")
+    fires.set_defaults(run=_fires)
+
+    converged = kinds.add_parser("converged", help="1 when the simulator's log shows an operating point "
+                                 "solved without its transient fallback, else 0")
+    converged.add_argument("file", help="the simulator's log")
+    converged.set_defaults(run=_converged)
     return parser
 
 

@@ -20,11 +20,15 @@ cen en inn 47n
 
 * MEASUREMENTS
 * baseline over 5 to 10 ms before the pulse and over 57 to 62 ms, the 5 ms ending 50 ms after it
-.save v(out)
+* recover's fires are counted from 5 ms, after its own hold at power-up
+.save v(out) v(xdut.xchannel.xrecover.fire)
+.csparam supply = {vdd}
 .control
 set wr_singlescale
 tran 10u 62m 0 20u
-linearize v(out)
+linearize v(out) v(xdut.xchannel.xrecover.fire)
 wrdata pulse.txt v(out)
+let fire = v(xdut.xchannel.xrecover.fire)/supply
+wrdata recover.txt fire
 .endc
 .end

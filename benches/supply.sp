@@ -16,14 +16,16 @@ ren half inn 10k
 cen half inn 47n
 
 * MEASUREMENTS
-* both figures are means over 18.22 to 20.22 ms, the last 2 ms of the 20 ms after the pulse
+* both figures are means over 3.22 to 5.22 ms, 3 to 5 ms after the pulse
+* The switches open and the bias settles within 1 ms of the pulse. Against means over 18 to 20 ms
+* after it, this window moves out_offset_mv by at most 0.06 mV (ff_hot, low-power, where out
+* drifts slowly) and idd_ua by at most 0.01%, at tt, ss_cold and ff_hot in both modes.
 * The 100 us step limit moved neither figure by more than 0.03 mV or 0.01% against 20 us (tt and
-* ff_hot, both modes) and halves the time of the 180 mismatch runs; the switch edges still get
-* their own short steps.
+* ff_hot, both modes); the switch edges still get their own short steps.
 .save v(out) v(half) i(vdd)
 .control
 set wr_singlescale
-tran 10u 20.22m 0 100u
+tran 10u 5.22m 0 100u
 linearize v(out) v(half) i(vdd)
 wrdata supply.txt -i(vdd) v(out)-v(half)
 .endc

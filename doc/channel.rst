@@ -25,12 +25,20 @@ Blocks
      - spice/bias.spice
      - Wide-swing cascode mirror of iref, three 0.5 uA units a branch. The mode pin opens two
        units of each scaled branch, and the folded-branch and class-AB references follow the
-       tail's ratio through cascodes that copy the tail's drain voltage. vcm and the
-       pseudo-resistor gate bias vpr come from one string of 22 poly resistors.
+       tail's ratio through cascodes that copy the tail's drain voltage. vcm and recover's
+       window edges vwh and vwl come from one string of 22 poly resistors; the tap vpr, the
+       old element's gate, is no longer used.
    * - pseudo-resistor
      - spice/pseudores.spice
-     - Two lvt elements in a well on vcm with their gates at vpr, and a third on the b side in
-       a well of its own tied to b, with its gate on vdd.
+     - An lvt element in a well on vcm, its gate from prbias, and an off isolator on the b side
+       in a well of its own tied to b, whose junction is the element's other half. prbias holds
+       a twenty-element replica at the leakage of a reference junction, so the element tracks
+       the junctions on p and n over temperature and process.
+   * - overload recovery
+     - spice/recover.spice
+     - Two comparators against vwh and vwl, 9/22 of vdd either side of vcm, fill a 5.8 pF
+       stretcher that a 2.5 nA sink empties; settle_all, the OR of the register's settle and
+       the stretcher, closes the settle switches for 2 to 4.5 ms after out last left the window.
    * - settle switch
      - spice/tsettle.spice
      - T-switch: lvt PMOS on the a side in a well on vcm, a rail-bodied transmission gate on

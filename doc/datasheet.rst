@@ -20,10 +20,11 @@ Block diagram
                               +---||Cf (1 u)------------------------------+
                               +---pseudo-R ---------------------------+
                               +---||Ctest (1 u)-- vcm, or atb in inject mode
-      settle switches across both pseudo-resistors, input short between inp and inn
+      settle switches across both pseudo-resistors, closed by settle or by recover on out,
+      input short between inp and inn
 
    iref --> cascoded mirror --> mode-programmed distributor --> op-amp tail and output stage
-   mode --------------------------^                    vcm, vpr (pseudo-resistor gate) divider
+   mode --------------------------^                    vcm and window divider, element gate bias
    test_clk, test_data, rst_n --> mode register --> settle, short_en, inject_en, monitor_en
 
 The unit (u) is one 12.1 um square cap_mim_m3_1 of 300 fF, so the gain is the unit ratio of 100
@@ -113,9 +114,20 @@ Application notes
 **Settle pulse.** rst_n must stay low, or a frame must keep the settle bit set, for at least
 200 us after the supply, iref, the mode pin and the electrode potentials are stable. The settle
 switches then join n to out and p to vcm, and the op-amp comes to its own offset. Without the
-pulse a few millivolts between p and n reach out a hundred times larger, and the teraohm
-pseudo-resistors take hours to restore them at ss_cold. Pulse rst_n after power-up and after
-each change of the mode pin. The switches open 17 to 55 us after settle is released.
+pulse a few millivolts between p and n reach out a hundred times larger. Pulse rst_n after
+power-up and after each change of the mode pin. The switches open 17 to 55 us after settle is
+released.
+
+**Overload recovery.** The channel restores itself. When out leaves a window of 9/22 of vdd
+about vcm (0.66 V at 1.62 V, 0.81 V at 1.98 V), recover closes the settle switches at once and
+holds them for 2 to 4.5 ms after out last left the window, then opens them as after a settle
+pulse (recover bench, tt, ss_cold and ff_hot). A 5 mV signal never trips it. While recover holds,
+out sits near vdd/2 and carries no signal, so the SoC sees a flat stretch of a few milliseconds
+after a pacemaker pulse, a clipping artefact or a re-seated electrode, and the baseline returns
+within the rows' 100 uV input-referred except after a 700 mV, 2 ms pulse at tt and ff_hot, where
+the switches open too soon after the pulse's trailing edge (signoff/pending, pace_large). No
+register bit shows a recovery; the SoC can see it as out resting at vdd/2. The model has no
+recovery.
 
 **Test modes.** Load a mode with one frame and return with a frame of mode 00, or with rst_n.
 Before inject mode, read vcm in bias-monitor mode and park atb there through the tester's

@@ -4,9 +4,10 @@ Design review
 The plan of the channel was read by reviewers who had no part in it. They worked concrete
 cases through it by hand and reported only faults they could show. A second reading of the
 plan and the specification added three more cases. Each finding is listed below with the fix
-we made, the run or test that covers it and where it stands now. Figures come from the
-schematic at the corner named. Those of the fixed design are from ``make check`` in a clean clone
-at commit bb2ffeb, and those of a held case from ``signoff sim`` on the design before its fix.
+we made, the run or test that covers it and where it stands now. Figures of a held case come
+from ``signoff sim`` on the schematic before its fix, at the corner named. Those of the fixed
+design come from the run of ``.ci/run`` in a clean clone at commit 971d68e that gives the
+README's results, with the op-amp extracted, unless a row names another run.
 
 Findings
 --------
@@ -26,8 +27,8 @@ Findings
        corner at several hertz.
      - critical
      - Two lvt elements held off by a gate bias at 16/22 of vdd, sized at ff_hot with caps low
-       and the lowest supply, where the gate bias is least. The corner is 0.30 Hz at ff_hot on
-       1.62 V, 0.014 Hz at ff_hot and below the 1 mHz sweep start at tt and ss_cold.
+       and the lowest supply, where the gate bias is least. The corner is 0.068 Hz at ff_hot on
+       1.62 V, 0.0075 Hz at ff_hot and below the 1 mHz sweep start at tt and ss_cold.
      - rows f_low_wb, f_low_lp and their low-supply rows at ff_hot
      - met
    * - DR-2
@@ -42,14 +43,15 @@ Findings
      - critical
      - Every device on p, n and the stack's inner nodes sits in a well on vcm.
      - row out_offset (supply bench)
-     - see signoff/pending
+     - met (27.6 mV). Over seconds to minutes at ff_hot the output still walks away from
+       vdd/2, which is open as DR-20.
    * - DR-4
      - Nothing restores p, n and out after power-up, a mode change or a test-mode entry.
      - major
      - T-switches across both pseudo-resistors, closed while rst_n is low or the settle bit
        is set. The minimum settle pulse is defined below (second review, case 3).
      - function and inject benches
-     - see signoff/pending
+     - met (rows function and inject at every corner)
    * - DR-5
      - The noise budget left out the NMOS sinks and the second pseudo-resistor.
      - major
@@ -57,12 +59,12 @@ Findings
        300 fF units. The noise bench prints the three largest contributors and has
        noiseless electrode resistors.
      - rows noise_wb, noise_lp
-     - met (3.95 uVrms at ff_hot)
+     - met (3.73 uVrms at ff_hot)
    * - DR-6
      - Standard-Vt transmission gates do not conduct at mid-supply at ss_cold and 1.62 V.
      - major
      - lvt devices in every transmission gate (nfet 24/0.15, pfet 48/0.35), 380 Ohm at
-       mid-supply at ss_cold and 1.62 V.
+       mid-supply at ss_cold and 1.62 V in a test deck that is not kept in the project.
      - row short_residual, also at ss_cold_rc_low
      - met
    * - DR-7
@@ -83,8 +85,8 @@ Findings
        then crosses near the pole of the switch resistance and the input capacitance.
      - major
      - Held: 25 degrees at tt in wide-band mode. Settle now forces the low-power currents,
-       the Miller capacitance is 22 pF, and the a-side switch is four 1 um fingers on shared
-       strips. 63.7 degrees at ss_cold, 67.8 at tt, 68.7 at ff_hot and 58.8 at ss_cold_rc_low.
+       the Miller capacitance is 26 pF in all, and the a-side switch is four 1 um fingers on
+       shared strips. 69.3 degrees at tt and 61.3 at ss_cold_rc_low, the least of the corners.
      - rows pm_settle_wb, pm_settle_lp (loop bench)
      - met
    * - 2nd-2
@@ -94,7 +96,8 @@ Findings
      - Held: the noise bench reads the junction conductances on p and n at the operating
        point and copies a matching thermal noise current into each node. The pseudo-resistor
        moved to lvt devices (a fifth of pfet_01v8's junction leakage) and the unit
-       capacitor grew from 200 to 300 fF. At ff_hot each node adds 1.6 uVrms.
+       capacitor grew from 200 to 300 fF. At ff_hot each node added 1.6 uVrms in ``make check``
+       at commit bb2ffeb.
      - rows noise_wb, noise_lp
      - met
    * - 2nd-3
@@ -104,14 +107,14 @@ Findings
        200 us after the supply, iref, the mode pin and the electrode potentials are stable.
        The function, inject and supply benches use exactly 200 us.
      - function, inject and supply benches
-     - see signoff/pending
+     - met (rows function, inject and out_offset)
 
 Review of the first channel
 ---------------------------
 
 The first channel (commit ff7c368) was then read as netlists and run with ``signoff sim`` on the
-schematic. DR-9 to DR-16 are its findings. Figures of the fixed design come from ``make check``
-in a clean clone at commit 417a8a4, with the op-amp extracted, unless a row names another run.
+schematic. DR-9 to DR-16 are its findings. Figures of the fixed design come from the same run
+at commit 971d68e, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +143,7 @@ in a clean clone at commit 417a8a4, with the op-amp extracted, unless a row name
        72.3 mV at ff_hot with 30 samples.
      - major
      - The settle switches open 17 to 55 us after the bias returns to the wide-band currents,
-       so n stores the offset at the final bias. 27.7 mV worst of 30 samples at tt, ss_cold
+       so n stores the offset at the final bias. 27.6 mV worst of 30 samples at tt, ss_cold
        and ff_hot, and 13.7 mV at the crossings. The settle loop keeps 61.3 degrees at
        ss_cold_rc_low.
      - rows out_offset (30 samples), out_offset_crossing, pm_settle_*; crossings over
@@ -225,6 +228,80 @@ in a clean clone at commit 417a8a4, with the op-amp extracted, unless a row name
      - planted fault cascode_bias_resistor; row gain_lp
      - met
 
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel (commit f90d915) was read again for a patch that records for days.
+DR-20 to DR-25 are its findings. Figures of the fixes come from ``signoff sim`` on the working
+tree of the commit that closes issue 10 (benches named in each row, nominal matching unless a
+row says samples); the clean-clone CI run of that commit judges every row again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-20
+     - With settle open and no stand-ins the channel's own operating point put out hundreds of
+       millivolts from vdd/2, or a rail, at 85 C and at tt at 60 C: the old element's out-side
+       isolator passed about a femtoampere against picosiemens of junction on n.
+     - critical
+     - The element's gate comes from prbias, a twenty-element replica held at a reference
+       junction's leakage, so the element tracks the junctions on p and n. dc_hold: out 4.1 mV
+       (wide-band) and 5.6 mV (low-power) from vdd/2 at ff_hot. At tt and 27 or 37 C the
+       operating point does not converge, since the element is junction-limited there.
+     - dc_hold bench, rows dc_hold_hot, dc_hold_tt and their _converged rows
+     - open: nominal met at ff_hot, but over 30 mismatch samples out reaches 984 mV;
+       dc_hold_hot and dc_hold_tt in signoff/pending
+   * - DR-21
+     - A clipping 20 mV pulse or a 700 mV pacemaker pulse left out at a rail at ff_hot, and a
+       700 mV pulse left a 237 uV input-referred step at tt.
+     - critical
+     - spice/recover.spice closes the settle switches for 2 to 4.5 ms when out leaves a window of
+       9/22 of vdd about vcm (0.66 V at 1.62 V), then opens them. overload bench: 20 mV clip
+       0.5 uV (tt) and 19.4 uV (ff_hot, low-power); 100 mV pulse 4.7 to 41.6 uV; 700 mV pulse
+       20.7 uV at ss_cold but 302 uV at tt and 154 uV at ff_hot, since the hold ends just after
+       the pulse's trailing edge.
+     - recover and overload benches, rows recover_*, pace_*, clip_*
+     - pace_large in signoff/pending; the others met
+   * - DR-22
+     - After a lasting 100 mV electrode step out stayed at the rail, with only a millihertz
+       lower corner to bring it back.
+     - critical
+     - recover, as DR-21. step bench: out within 0.05 to 7.7 mV of its value before a lasting
+       300 mV step, 250 ms after it, at tt, ss_cold and ff_hot.
+     - rows step_wb, step_lp; planted fault recover_watches_vcm
+     - met
+   * - DR-23
+     - Every row was measured within 135 ms of a settle pulse and with inputs of 5 mV or less.
+     - major
+     - dc_hold solves the operating point itself; the records run 120 s after the settle pulse
+       (``make records``, bench hold_long); the quiet rows count recover's fires during the 5 mV
+       sine and pulse.
+     - rows dc_hold_*, quiet_sine, quiet_pulse; records hold_*
+     - open with DR-20; the 120 s records were not run on this commit
+   * - DR-24
+     - Documents cited runs that are not in main's history, and kept stale figures.
+     - major
+     - Each figure names its run; DR-3, DR-4 and the second review's case 3 have their true
+       status.
+     - this file, doc/failures.rst, doc/datasheet.rst
+     - met
+   * - DR-25
+     - ``make typical`` stopped after 25 s on opamp_loop's undefined mode and at the first
+       failing bench.
+     - major
+     - make typical runs every bench of every configuration at tt, in both modes where a bench
+       has them, and goes on past a failure; a test checks that it names every bench, and CI
+       runs it.
+     - tests/test_typical.py, .ci/run
+     - met
+
 Records outside CI
 ------------------
 
@@ -234,8 +311,9 @@ output offset takes 30 at the two passive crossings. The saturation margins are 
 op-amp's schematic, since the extraction renumbers its devices.
 
 Saturation margins of the op-amp's schematic, vds less vdsat in mV, the least of each group
-(``signoff sim signoff/records/records.toml opamp_op --schematic``, on the circuits of commit
-417a8a4). The diode-side cascode xmp1 is printed apart and counts in no least margin.
+(``signoff sim signoff/records/records.toml opamp_op --schematic``). These records and the
+mismatch records below were run on a commit that is not in main's history, and have not been
+repeated on main. The diode-side cascode xmp1 is printed apart and counts in no least margin.
 
 .. list-table::
    :header-rows: 1
@@ -278,11 +356,10 @@ Saturation margins of the op-amp's schematic, vds less vdsat in mV, the least of
      - 502 / 418
 
 Mismatch records, worst of the fixed-seed samples (``make records`` and the same commands run
-apart, on the circuits of commit 417a8a4 with the op-amp extracted). The injection run was cut
-short by the end of the session. At ff_hot in low-power mode 22 of its 30 samples had finished,
-and at ss_cold in wide-band mode sample 9 was still in its transient after 70 minutes, so those
-two lines are the worst of the samples that finished. Sample 9's slow transient is not explained
-yet.
+apart, with the op-amp extracted). The injection run was cut short by the end of the session.
+At ff_hot in low-power mode 22 of its 30 samples had finished, and at ss_cold in wide-band mode
+sample 9 was still in its transient after 70 minutes, so those two lines are the worst of the
+samples that finished. Sample 9's slow transient is not explained yet.
 
 .. list-table::
    :header-rows: 1

@@ -260,6 +260,90 @@ ff_hot_rc_high. The bench had rejected a negative capacitance term of the feedba
 inner nodes load to the wells, so a small negative term is real. The bench now rejects only a
 sum of Cf and that term at or below zero. One attempt.
 
+Channel operating point at 85 C (DR-20)
+---------------------------------------
+
+With settle open and no stand-ins the channel's own operating point put out hundreds of millivolts
+from vdd/2 at 85 C: the out-side isolator of the old element passed about a femtoampere against
+picosiemens of junction on n. Figures below are from ``signoff sim`` of the dc_hold bench on the
+working tree before the commit that closes issue 10.
+
+1. Analysis of a fixed-gate element, not built: at ff_hot with caps low the lower-corner rows cap
+   the element at about 0.84 pS, while the junctions on n are 2.2 to 2.6 pS, and a fixed gate
+   bias gives the element the channel's temperature law, not the junctions'.
+2. The element's gate now comes from prbias, a replica of twenty elements held by an amplifier at
+   the current of a reference junction, and the isolator's own junction is the element's other
+   half, so the element tracks the junctions it must overcome. The op converged at ff_hot with out
+   4.1 mV (wide-band) and 5.6 mV (low-power) from vdd/2.
+3. At tt and 37 or 27 C the operating point does not converge (see the next note). The element is
+   limited there by the isolator's junction: with 50 mV across it, it passes 0.09 fA at 27 C,
+   0.21 fA at 37 C, 1.9 fA at 60 C and 20 fA at ff_hot (a scratch deck of bias, prbias and one
+   element). Rows dc_hold_tt and dc_hold_tt_converged stay in signoff/pending for 27 and 37 C.
+4. Over 30 mismatch samples at ff_hot in wide-band mode every operating point converged, but out
+   ranged from 0.13 to 984 mV from vdd/2: the replica's and the elements' thresholds do not match
+   well enough for a gate that sets femtoamperes, and the gate spread from 335 to 931 mV above
+   vcm. dc_hold_hot stays in signoff/pending. A design whose element current does not hang on
+   the matching of a replica at femtoamperes is the next step.
+
+Operating point not solved at tt and 27 or 37 C
+-----------------------------------------------
+
+At 27 and 37 C p, n and the elements' inner nodes are tied through a few femtosiemens, as much as
+gmin, and ngspice's Newton, gmin and source stepping all fail; the transient fallback leaves out
+50 to 160 mV from vdd/2 and op_converged at 0. Attempts:
+
+1. Solver settings and hints: nodesets on out, p, n and recover's nodes; reltol 1e-4 with gear and
+   3e-3; gminsteps and srcsteps of 200; itl1 of 2000; KLU; smaller pivtol and pivrel. None
+   converged at 27 C.
+2. A DC sweep of the settle source from closed to open, as a homotopy through the switches'
+   conductance: every point fell back to the transient op, and the run took five minutes.
+3. A current floor of about 2 pA into prbias's reference node, so that ref and the element's gate
+   are picosiemens nodes at room temperature: tt at 60 C then converged (out 0.85 mV), 27 and
+   37 C did not, because the element's isolator junction, not its gate, limits it there. The
+   floor also made the element rectify: the 5 mV sine's mean shift rose to 13.6 mV at tt and
+   39 mV at ff_hot against 10 mV, so it was taken out again.
+4. A long transient to steady state (power-up, settle pulse, then 1e5 s) stopped with "timestep
+   too small" in the register during the supply ramp.
+
+A converged point at room temperature needs an element whose isolator half also has a gated
+channel; that is left for the next change of the element.
+
+Recover broke the channel's operating point
+-------------------------------------------
+
+The first recover block held its stretcher node at vdd on a 2.5 nA source. Gmin stepping pulled
+that node low, recover fired and closed the settle switches part of the way, and the channel's
+operating point failed even at ff_hot (out 118 mV from vdd/2 from the transient fallback). Cut
+from the OR gate, the same netlist converged at 4.2 mV. The stretcher now rests at vss and every
+node that rests high is an inverter output, after which dc_hold converged at ff_hot. The
+operating points of the ac, noise and loop benches still failed at tt in wide-band mode, because
+the solver's stepping drives out through the window edges; those benches and dc_hold now hold
+recover's stretcher at vss (benches/recover_idle.inc), as it rests with out inside the window.
+Two attempts.
+
+Recover fired for ever at ff_hot
+--------------------------------
+
+The stretcher's pull-ups were 1/0.15 um PMOS. Off at ff_hot they leaked more than the 2.5 nA sink,
+so the stretcher sat at 1.75 V and the settle switches stayed closed: the function bench read
+-55 dB. They are now 1 um long, and the keeper 8 um. The recover bench then read hold times of
+2.05 to 2.50 ms at ff_hot and 3.63 to 4.34 ms at ss_cold, and idle currents of 0.27 to 0.39 uA.
+One attempt.
+
+Baseline after a 700 mV pacemaker pulse
+---------------------------------------
+
+The overload bench read 302 uV input-referred at tt and 154 uV at ff_hot 50 ms after a 700 mV,
+2 ms differential pulse, against the row's 100 uV; ss_cold read 20.7 uV. A pulse trips recover
+only at its leading edge, while out is at a rail; the switches then hold out near vdd/2 through
+the trailing edge, and the 2.0 ms hold at ff_hot and 2.7 ms at tt ends 0.06 and 0.16 ms after it,
+before the inputs have settled. At ss_cold the hold is 3.6 ms and ends 1.6 ms after the edge.
+
+1. A sink of sixteen long devices in place of eight halved the current: the recover bench read
+   holds of 4.1 to 5.0 ms at ff_hot and 5.45 ms at tt on 1.62 V, but at tt on 1.98 V and at
+   ss_cold the hold outlasted the 8 ms between the bench's two trips, so the bench and the
+   overload rows would need retiming. The change was set back, and the row stays open.
+
 Simulation
 ----------
 

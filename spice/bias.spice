@@ -1,4 +1,4 @@
-.subckt bias iref mode settle vbp vbn vcn vcp vabp vabn vcm vpr vdd vss
+.subckt bias iref mode settle vbp vbn vcn vcp vabp vabn vcm vpr vwh vwl rg vdd vss
 * REFERENCE MIRROR
 * wide-swing cascode, 200k puts the cascode sources 0.2 V up; 1 uA in, 0.5 uA units out
 xrr iref rg vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -81,10 +81,11 @@ xmrabn vabn vabn an1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=3 as=27.84 ad=27.84 
 xmrno an1 an1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * VCM AND PSEUDO-RESISTOR GATE DIVIDER
-* 22 units of 100k; vpr sits at 16/22 of vdd, about 0.4 V above vcm
+* 22 units of 100k; vpr sits at 16/22 of vdd, about 0.4 V above vcm, and the recovery window
+* edges vwh and vwl sit 9 units either side of vcm
 xrd1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd2 d1 d2 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd3 d2 d3 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd2 d1 vwh vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd3 vwh d3 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd4 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd5 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd6 d5 vpr vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -101,8 +102,8 @@ xrd16 d15 d16 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd17 d16 d17 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd18 d17 d18 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd19 d18 d19 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd20 d19 d20 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd21 d20 d21 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd20 d19 vwl vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd21 vwl d21 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd22 d21 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 
 * DECOUPLING

@@ -875,6 +875,164 @@ def test_cli_pulse_fails_on_bad_file(tmp_path, content):
     assert "error" in result.stderr
 
 
+# OVERLOAD DETECTOR
+
+def stretches(time, *spans):
+    return np.any([(time >= start) & (time < stop) for start, stop in spans], axis=0).astype(float)
+
+
+def detector_record(high_edge=0.7, low_edge=-0.65, hold_high=1.5e-3, hold_low=2.5e-3):
+    # out ramps 0.414 mV/us either side of vcm and returns at 10 and 18 ms; the flag rises at
+    # the edges and holds past each return; 0.3 uA idle, 5 uA while the flag is high
+    time = np.round(np.arange(0, 24e-3 + 5e-7, 1e-6), 9)
+    rate = 0.828 / 2e-3
+    level = np.where((time >= 8e-3) & (time < 10e-3), rate * (time - 8e-3), 0.0)
+    level = np.where((time >= 16e-3) & (time < 18e-3), -rate * (time - 16e-3), level)
+    flag = stretches(time, (8e-3 + high_edge / rate, 10e-3 + hold_high),
+                     (16e-3 + -low_edge / rate, 18e-3 + hold_low))
+    current = 0.3e-6 + 4.7e-6 * flag
+    return time, level, flag, current
+
+
+def run_window(path, *extra):
+    return run_cli("window", path, "--high", 8e-3, 10e-3, "--low", 16e-3, 18e-3, "--idle", 6e-3, 8e-3, *extra)
+
+
+@pytest.mark.parametrize("hold_high, hold_low", [(1.5e-3, 2.5e-3), (2.5e-3, 1.5e-3)])
+def test_cli_window_known_answer(tmp_path, hold_high, hold_low):
+    path = write_table(tmp_path / "recover.txt", *detector_record(hold_high=hold_high, hold_low=hold_low))
+    result = run_window(path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["window_high_v"] == pytest.approx(0.7, abs=1e-3)
+    assert values["window_low_v"] == pytest.approx(-0.65, abs=1e-3)
+    assert values["hold_high_us"] == pytest.approx(1e6 * hold_high, abs=2)
+    assert values["hold_low_us"] == pytest.approx(1e6 * hold_low, abs=2)
+    assert values["hold_min_us"] == pytest.approx(1500, abs=2)
+    assert values["hold_max_us"] == pytest.approx(2500, abs=2)
+    assert values["idle_ua"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_cli_window_rejects_missing_and_garbled(tmp_path):
+    time, level, flag, current = detector_record()
+    cases = {
+        "no_edge.txt": (time, level, np.zeros_like(flag), current),
+        "volts.txt": (time, level, 1.8 * flag, current),
+        "three.txt": (time, level, flag),
+        "stuck.txt": (time, level, np.where(time > 16e-3, 1.0, flag), current),
+    }
+    paths = [write_table(tmp_path / name, *columns) for name, columns in cases.items()]
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 0.0 0.0 0.0 1e-7\n 1e-3 oops 0.0 1e-7\n")
+    for path in paths + [garbled, tmp_path / "missing.txt"]:
+        result = run_window(path)
+        assert result.returncode != 0, path
+        assert result.stdout == ""
+        assert "error" in result.stderr
+
+    path = write_table(tmp_path / "recover.txt", *detector_record())
+    result = run_cli("window", path, "--high", 8e-3, 10e-3, "--low", 16e-3, 18e-3, "--idle", 23e-3, 25e-3)
+    assert result.returncode != 0
+
+
+# OVERLOAD RECOVERY
+
+def overload_record(amplitude=0.7, end=12e-3, fires=((10.02e-3, 11.5e-3), (12.02e-3, 13.8e-3)),
+                    early=3e-3, late=1e-3, stop=75e-3):
+    # drive from 10 ms to end (a lasting step when end is None), out 0.9 V before, early
+    # millivolts off until just before 50 ms after the later of end and the last fall, late ones after
+    time = np.round(np.arange(0, stop + 5e-7, 10e-6), 9)
+    edge = stop + 1 if end is None else end
+    drive = amplitude * np.clip(np.minimum((time - 10e-3) / 10e-6, (edge + 10e-6 - time) / 10e-6), 0, 1)
+    flag = stretches(time, *fires) if fires else np.zeros_like(time)
+    release = max([10e-3 if end is None else end] + [fall for _, fall in fires])
+    delay = 250e-3 if end is None else 50e-3
+    out = 0.9 + np.where(time > 10e-3, early, 0.0) + np.where(time >= release + delay - 0.1e-3, late - early, 0.0)
+    return time, drive, out, flag
+
+
+def run_recovery(path, *extra):
+    return run_cli("recovery", path, "--before", 5e-3, 10e-3, "--delay", 50e-3, "--gain", 100, *extra)
+
+
+@pytest.mark.parametrize("amplitude, late, fires, release_ms, shift_uv", [
+    (0.7, 1e-3, ((10.02e-3, 11.5e-3), (12.02e-3, 13.8e-3)), 1.8, 10.0),
+    (-0.7, -2e-3, ((10.02e-3, 11.5e-3), (12.02e-3, 13.8e-3)), 1.8, 20.0),
+    (0.1, 1e-3, ((10.02e-3, 11.0e-3),), 0.0, 10.0),
+    (2e-3, 1e-3, (), 0.0, 10.0)])
+def test_cli_recovery_known_answer(tmp_path, amplitude, late, fires, release_ms, shift_uv):
+    path = write_table(tmp_path / "overload.txt", *overload_record(amplitude, fires=fires, late=late))
+    result = run_recovery(path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["shift_uv", "release_ms", "fires"]
+    assert values["shift_uv"] == pytest.approx(shift_uv, rel=1e-3)
+    assert values["release_ms"] == pytest.approx(release_ms, abs=0.02)
+    assert values["fires"] == len(fires)
+
+
+def test_cli_recovery_lasting_step_in_mv(tmp_path):
+    path = write_table(tmp_path / "step.txt",
+                       *overload_record(0.3, end=None, fires=((10.02e-3, 12e-3),), late=-20e-3, stop=275e-3))
+    result = run_cli("recovery", path, "--before", 5e-3, 10e-3, "--delay", 250e-3, "--unit", "mv")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["shift_mv"] == pytest.approx(20.0, rel=1e-3)
+    assert values["release_ms"] == pytest.approx(2.0, abs=0.02)
+
+
+def test_cli_recovery_rejects_missing_and_garbled(tmp_path):
+    time, drive, out, flag = overload_record()
+    cases = {
+        "no_drive.txt": (time, np.zeros_like(drive), out, flag),
+        "two_pulses.txt": (time, drive + 0.7 * stretches(time, (30e-3, 31e-3)), out, flag),
+        "early_fire.txt": (time, drive, out, np.maximum(flag, stretches(time, (6e-3, 7e-3)))),
+        "stuck.txt": (time, drive, out, np.where(time > 12e-3, 1.0, flag)),
+        "volts.txt": (time, drive, out, 1.8 * flag),
+        "three.txt": (time, drive, out),
+    }
+    paths = [write_table(tmp_path / name, *columns) for name, columns in cases.items()]
+    late = write_table(tmp_path / "late.txt", *overload_record(fires=((10.02e-3, 11.5e-3), (12.02e-3, 22e-3))))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 0.0 0.0 0.9 0.0\n 1e-3 0.0 oops 0.0\n")
+    for path in paths + [late, garbled, tmp_path / "missing.txt"]:
+        result = run_recovery(path)
+        assert result.returncode != 0, path
+        assert result.stdout == ""
+        assert "error" in result.stderr
+
+    path = write_table(tmp_path / "overload.txt", *overload_record())
+    for options in (["--before", 5e-3, 11e-3, "--delay", 50e-3], ["--before", 5e-3, 10e-3, "--delay", 50e-3, "--gain", 0],
+                    ["--before", 5e-3, 10e-3, "--delay", -1e-3]):
+        assert run_cli("recovery", path, *options).returncode != 0
+
+
+# RECOVER FIRES
+
+def test_cli_fires_counts_stretches_in_the_window(tmp_path):
+    time = np.round(np.arange(0, 60e-3 + 5e-7, 10e-6), 9)
+    flag = stretches(time, (0, 1e-3), (20e-3, 21e-3), (30e-3, 30.5e-3), (59e-3, 61e-3))
+    path = write_table(tmp_path / "recover.txt", time, flag)
+    assert figures(run_cli("fires", path, "--start", 5e-3).stdout) == {"recover_fires": 3.0}
+    assert figures(run_cli("fires", path, "--start", 25e-3, "--stop", 50e-3).stdout) == {"recover_fires": 1.0}
+    assert figures(run_cli("fires", path, "--start", 0.5e-3, "--stop", 10e-3).stdout) == {"recover_fires": 1.0}
+    quiet = write_table(tmp_path / "quiet.txt", time, np.where(time < 1e-3, 1.0, 0.0))
+    assert figures(run_cli("fires", quiet, "--start", 5e-3).stdout) == {"recover_fires": 0.0}
+
+
+def test_cli_fires_rejects_missing_and_garbled(tmp_path):
+    time = np.round(np.arange(0, 60e-3 + 5e-7, 10e-6), 9)
+    volts = write_table(tmp_path / "volts.txt", time, 1.8 * stretches(time, (20e-3, 21e-3)))
+    good = write_table(tmp_path / "good.txt", time, stretches(time, (20e-3, 21e-3)))
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" 0.0 0.0\n 1e-3 high\n")
+    for path, start in ((volts, 5e-3), (good, 70e-3), (garbled, 0.0), (tmp_path / "missing.txt", 0.0)):
+        result = run_cli("fires", path, "--start", start)
+        assert result.returncode != 0, path
+        assert result.stdout == ""
+        assert "error" in result.stderr
+
+
 # OP-AMP LOOP AND OPEN-LOOP GAIN
 
 def open_loop_runs(freq, gain):
@@ -1124,5 +1282,56 @@ def test_cli_ratio_rejects_missing_and_garbled(tmp_path):
                   (empty_netlist, good, good), (tmp_path / "missing.spice", good, good),
                   (netlist, good, tmp_path / "missing.txt")):
         result = run_cli("ratio", *files, "--instance", "xa")
+        assert result.returncode != 0
+        assert result.stdout == ""
+
+
+# OPERATING POINT
+
+CONVERGED_LOG = """Circuit: * run at ff, 1.98 v, 85 c
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+Using SPARSE 1.3 as Direct Linear Solver
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+out_dc_mv = 0.39
+"""
+
+FALLBACK_LOG = """Circuit: * run at tt, 1.8 v, 27 c
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+out_dc_mv = 62.8
+"""
+
+
+def test_op_converged_reads_the_fallback():
+    assert measure.op_converged(CONVERGED_LOG) == 1
+    assert measure.op_converged(FALLBACK_LOG) == 0
+    failed = FALLBACK_LOG.replace("Note: Transient op finished successfully",
+                                  "Error: Transient op failed, timestep too small\n"
+                                  "Error: The operating point could not be simulated successfully.")
+    assert measure.op_converged(failed) == 0
+
+
+def test_cli_converged_rejects_missing_and_empty(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(CONVERGED_LOG)
+    assert figures(run_cli("converged", log).stdout)["op_converged"] == 1
+    log.write_text(FALLBACK_LOG)
+    assert figures(run_cli("converged", log).stdout)["op_converged"] == 0
+    empty = tmp_path / "empty.log"
+    empty.write_text("")
+    no_analysis = tmp_path / "no_analysis.log"
+    no_analysis.write_text("Error: unknown subckt: channel\n")
+    for path in (empty, no_analysis, tmp_path / "missing.log"):
+        result = run_cli("converged", path)
         assert result.returncode != 0
         assert result.stdout == ""

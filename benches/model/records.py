@@ -144,7 +144,9 @@ pulse before every fourth beat, on a 300 mV electrode offset and 100 mV of 50 Hz
 times the input, referred to the input. Most of it lies within 10 ms of the pacing pulses, whose
 edges the upper corner rounds, more so in low-power mode. The noise is that of the op-amp's own fit (white and
 flicker), so it leaves out the pseudo-resistor and junction noise that the transistor noise bench
-adds, and reads below that bench's figures.
+adds, and reads below that bench's figures. The model has no overload recovery: it never closes
+the settle switches by itself, so an input that drives the transistor channel out of recover's
+window is not modelled after it.
 
 .. list-table::
    :header-rows: 1

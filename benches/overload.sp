@@ -1,0 +1,34 @@
+Recovery of the whole channel from a differential pulse on the electrodes, its size and length from amplitude and width
+* MODELS AND CELLS
+.include ../spice/biopreamp.spice
+.include channel_powered.inc
+
+* LOGIC INPUTS
+vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
+vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
+vclksrc clksrc 0 pwl(0 0 1 0)
+vdatasrc datasrc 0 pwl(0 0 1 0)
+
+* ELECTRODES
+* the pulse starts at 10 ms, on the common mode
+vp ep half pwl(0 0 10m 0 10.01m {amplitude/2} {10m + width} {amplitude/2} {10.01m + width} 0)
+vn en half pwl(0 0 10m 0 10.01m {-amplitude/2} {10m + width} {-amplitude/2} {10.01m + width} 0)
+rep ep inp 10k
+cep ep inp 47n
+ren en inn 10k
+cen en inn 47n
+
+* MEASUREMENTS
+* The baseline is the mean of out over 5 to 10 ms, and the mean over 5 ms from 50 ms after the
+* later of the pulse's end and the release of recover is set against it.
+.save v(ep) v(en) v(out) v(xdut.xchannel.xrecover.fire)
+.csparam supply = {vdd}
+.control
+set wr_singlescale
+tran 10u 75m 0 20u
+linearize v(ep) v(en) v(out) v(xdut.xchannel.xrecover.fire)
+let drive = v(ep) - v(en)
+let fire = v(xdut.xchannel.xrecover.fire)/supply
+wrdata overload.txt drive v(out) fire
+.endc
+.end

@@ -1,0 +1,44 @@
+Overload recovery block: window edges, hold time and idle current
+* MODELS AND CELLS
+.include ../spice/bias.spice
+.include ../spice/recover.spice
+
+* SUPPLY AND REFERENCE
+* recover has a supply of its own, so i(vrec) is its current alone
+vdd vdd 0 pwl(0 0 20u {vdd})
+vrec vrec 0 pwl(0 0 20u {vdd})
+vlogic logic 0 pwl(0 0 20u {vdd})
+iref vdd iref pwl(0 0 20u 1u)
+rref vdd iref 100meg
+vhalf half 0 pwl(0 0 20u {vdd/2})
+
+* CONTROL PINS
+* settle_in high for the first 220 us, as rst_n holds it in the channel
+vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
+xmode1 modesrc 0 0 logic logic modeb sky130_fd_sc_hd__inv_1
+xmode2 modeb 0 0 logic logic mode sky130_fd_sc_hd__inv_1
+vsettlesrc settlesrc 0 pwl(0 0 20u {vdd} 220u {vdd} 220.001u 0)
+xsettle1 settlesrc 0 0 logic logic settleb sky130_fd_sc_hd__inv_1
+xsettle2 settleb 0 0 logic logic settle_in sky130_fd_sc_hd__inv_1
+
+* WATCHED OUTPUT
+* ramps from vdd/2 to 0.46 vdd either side, 0.4 mV/us at 1.8 V, and jumps back at 10 and 18 ms
+vout out half pwl(0 0 8m 0 10m {0.46*vdd} 10.001m 0 16m 0 18m {-0.46*vdd} 18.001m 0)
+
+* DEVICE UNDER TEST
+xbias iref mode settle vbp vbn vcn vcp vabp vabn vcm vpr vwh vwl vbr vdd 0 bias
+xrecover out settle_in vwh vwl vbr settle vrec 0 recover
+
+* MEASUREMENTS
+* idle current over 6 to 8 ms, after the power-up hold has ended
+.save v(out) v(vcm) v(settle) i(vrec)
+.csparam supply = {vdd}
+.control
+set wr_singlescale
+tran 2u 24m 0 10u
+linearize v(out) v(vcm) v(settle) i(vrec)
+let flag = v(settle)/supply
+let idd = -i(vrec)
+wrdata recover.txt v(out)-v(vcm) flag idd
+.endc
+.end

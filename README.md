@@ -102,7 +102,8 @@ doc/model_records.rst the model's long records.
 
 ## Commands
 
-Run the whole channel at the typical corner and print its figures:
+Run every bench of every configuration at the typical corner, in both modes where a bench has
+them, and print its figures (CI runs it too):
 
     make typical
 
