@@ -6,6 +6,12 @@ Operating point of the channel in normal mode, settle switches open, no stand-in
 .include channel_static.inc
 .include recover_idle.inc
 
+* SOLVER
+* At room temperature p, n and the elements' inner nodes hang on femtoamperes, and Newton needs
+* more than its default 100 iterations from the first guess; gmin and source stepping do not
+* reach the point at all.
+.option itl1=1000
+
 * ELECTRODES
 rep half inp 10k
 cep half inp 47n

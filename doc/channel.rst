@@ -32,7 +32,7 @@ Blocks
      - spice/pseudores.spice
      - An lvt element in a well on vcm, its gate from prbias, and an off isolator on the b side
        in a well of its own tied to b, whose junction is the element's other half. prbias holds
-       a twenty-element replica at the leakage of a reference junction, so the element tracks
+       a five-element replica at the leakage of a reference junction, so the element tracks
        the junctions on p and n over temperature and process.
    * - overload recovery
      - spice/recover.spice

@@ -251,30 +251,31 @@ row says samples); the clean-clone CI run of that commit judges every row again.
        millivolts from vdd/2, or a rail, at 85 C and at tt at 60 C: the old element's out-side
        isolator passed about a femtoampere against picosiemens of junction on n.
      - critical
-     - The element's gate comes from prbias, a twenty-element replica held at a reference
-       junction's leakage, so the element tracks the junctions on p and n. dc_hold: out 4.1 mV
-       (wide-band) and 5.6 mV (low-power) from vdd/2 at ff_hot. At tt and 27 or 37 C the
-       operating point does not converge, since the element is junction-limited there.
-     - dc_hold bench, rows dc_hold_hot, dc_hold_tt and their _converged rows
-     - open: nominal met at ff_hot, but over 30 mismatch samples out reaches 984 mV;
-       dc_hold_hot and dc_hold_tt in signoff/pending
+     - The element's gate comes from prbias, a five-element replica held at a reference
+       junction's leakage, so the element tracks the junctions on p and n. dc_hold: out within
+       12.6 mV of vdd/2 over 30 samples at ff_hot in both modes, and 13.0 mV at tt and 60 C. At
+       27 and 37 C 15 of 120 mismatch runs find no operating point in ngspice; the others are
+       within 12.6 mV.
+     - dc_hold bench, rows dc_hold_hot, dc_hold_tt, dc_hold_room and their _converged rows
+     - met at ff_hot, ff_hot_rc_high and tt at 60 C; dc_hold_room in signoff/pending
    * - DR-21
      - A clipping 20 mV pulse or a 700 mV pacemaker pulse left out at a rail at ff_hot, and a
        700 mV pulse left a 237 uV input-referred step at tt.
      - critical
-     - spice/recover.spice closes the settle switches for 2 to 4.5 ms when out leaves a window of
-       9/22 of vdd about vcm (0.66 V at 1.62 V), then opens them. overload bench: 20 mV clip
-       0.5 uV (tt) and 19.4 uV (ff_hot, low-power); 100 mV pulse 4.7 to 41.6 uV; 700 mV pulse
-       20.7 uV at ss_cold but 302 uV at tt and 154 uV at ff_hot, since the hold ends just after
-       the pulse's trailing edge.
+     - spice/recover.spice closes the settle switches for 2 to 4.5 ms after out last left a
+       window of 9/22 of vdd about vcm (0.66 V at 1.62 V), then opens them. overload bench at tt
+       and ff_hot: 20 mV clip 0.13 to 6.0 uV; 100 mV pulse 35 and 43 uV; 700 mV pulse 304 uV at
+       tt and 197 uV at ff_hot, since the hold ends just after the pulse's trailing edge, while
+       the electrodes still carry the input capacitors' charge (20.7 uV at ss_cold, where the
+       hold is longer, on the twenty-element design).
      - recover and overload benches, rows recover_*, pace_*, clip_*
      - pace_large in signoff/pending; the others met
    * - DR-22
      - After a lasting 100 mV electrode step out stayed at the rail, with only a millihertz
        lower corner to bring it back.
      - critical
-     - recover, as DR-21. step bench: out within 0.05 to 7.7 mV of its value before a lasting
-       300 mV step, 250 ms after it, at tt, ss_cold and ff_hot.
+     - recover, as DR-21. step bench: out within 5.0 mV of its value before a lasting 300 mV
+       step, 250 ms after it, at tt and ff_hot in both modes.
      - rows step_wb, step_lp; planted fault recover_watches_vcm
      - met
    * - DR-23
@@ -284,7 +285,7 @@ row says samples); the clean-clone CI run of that commit judges every row again.
        (``make records``, bench hold_long); the quiet rows count recover's fires during the 5 mV
        sine and pulse.
      - rows dc_hold_*, quiet_sine, quiet_pulse; records hold_*
-     - open with DR-20; the 120 s records were not run on this commit
+     - met where dc_hold is met; the 120 s records are below
    * - DR-24
      - Documents cited runs that are not in main's history, and kept stale figures.
      - major
@@ -354,6 +355,63 @@ repeated on main. The diode-side cascode xmp1 is printed apart and counts in no 
      - 339 / 351
      - 72 / 127
      - 502 / 418
+
+Long operating-point records (DR-23): the whole channel powered up, settle pulse from rst_n,
+electrodes through 10 kOhm to vdd/2, logic idle, then 120 s of transient; out's distance from
+vdd/2 in mV, worst of 10 fixed-seed mismatch samples (``signoff sim signoff/records/records.toml
+hold_long``, on the working tree of the commit that closes issue 10). At ff_hot and tt the runs
+came from one command with both corners, which ran tt at 27 C instead of the rows' 37 C, so tt at
+37 C was run apart with ``--at temp=37``; ``make records`` now runs the two corners apart. Every
+sample stays within 50 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, mode
+     - 1 s
+     - 10 s
+     - 30 s
+     - 60 s
+     - 120 s
+   * - ff_hot, wide-band
+     - 13.2
+     - 12.7
+     - 12.5
+     - 12.5
+     - 12.5
+   * - ff_hot, low-power
+     - 11.0
+     - 13.1
+     - 12.7
+     - 12.7
+     - 12.7
+   * - tt at 37 C, wide-band
+     - 18.3
+     - 18.1
+     - 16.2
+     - 14.0
+     - 10.7
+   * - tt at 37 C, low-power
+     - 21.7
+     - 20.6
+     - 16.7
+     - 12.1
+     - 9.7
+   * - tt at 27 C, wide-band
+     - 17.5
+     - 18.6
+     - 19.7
+     - 20.7
+     - 22.8
+   * - tt at 27 C, low-power
+     - 20.4
+     - 20.6
+     - 19.4
+     - 17.8
+     - 15.1
+
+At tt out still moves after 120 s, because the elements there pass femtoamperes: at 27 C the
+wide-band worst is still rising, so the record does not show where it ends.
 
 Mismatch records, worst of the fixed-seed samples (``make records`` and the same commands run
 apart, with the op-amp extracted). The injection run was cut short by the end of the session.

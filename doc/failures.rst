@@ -266,47 +266,59 @@ Channel operating point at 85 C (DR-20)
 With settle open and no stand-ins the channel's own operating point put out hundreds of millivolts
 from vdd/2 at 85 C: the out-side isolator of the old element passed about a femtoampere against
 picosiemens of junction on n. Figures below are from ``signoff sim`` of the dc_hold bench on the
-working tree before the commit that closes issue 10.
+working tree before the commit that closes issue 10, and from ngspice runs of its run folders
+with signoff's start-up file.
 
 1. Analysis of a fixed-gate element, not built: at ff_hot with caps low the lower-corner rows cap
    the element at about 0.84 pS, while the junctions on n are 2.2 to 2.6 pS, and a fixed gate
    bias gives the element the channel's temperature law, not the junctions'.
-2. The element's gate now comes from prbias, a replica of twenty elements held by an amplifier at
+2. The element's gate comes from prbias, a replica of twenty elements held by an amplifier at
    the current of a reference junction, and the isolator's own junction is the element's other
    half, so the element tracks the junctions it must overcome. The op converged at ff_hot with out
    4.1 mV (wide-band) and 5.6 mV (low-power) from vdd/2.
-3. At tt and 37 or 27 C the operating point does not converge (see the next note). The element is
-   limited there by the isolator's junction: with 50 mV across it, it passes 0.09 fA at 27 C,
-   0.21 fA at 37 C, 1.9 fA at 60 C and 20 fA at ff_hot (a scratch deck of bias, prbias and one
-   element). Rows dc_hold_tt and dc_hold_tt_converged stay in signoff/pending for 27 and 37 C.
-4. Over 30 mismatch samples at ff_hot in wide-band mode every operating point converged, but out
-   ranged from 0.13 to 984 mV from vdd/2: the replica's and the elements' thresholds do not match
-   well enough for a gate that sets femtoamperes, and the gate spread from 335 to 931 mV above
-   vcm. dc_hold_hot stays in signoff/pending. A design whose element current does not hang on
-   the matching of a replica at femtoamperes is the next step.
+3. Over 30 mismatch samples at ff_hot in wide-band mode out then ranged from 0.13 to 984 mV. In
+   the worst sample the amplifier's offset held ref 12.9 mV above vcm, where the replica's own
+   source junction, four times the reference junction's edge and facing its well on vcm, took
+   more than the reference gave, and the gate railed at 1.92 V. A replica well on ref moved the
+   replica's drain junction onto ref instead and railed it the other way.
+4. The replica is now five elements (2.1/4 um), so its source junction is as large as the
+   reference's, and the amplifier's pair is 4/4 um with a 2/8 um mirror. Over 30 samples at
+   ff_hot out is within 12.6 mV in both modes, every point converged; nominal figures are
+   0.25 Hz for the lower corner on 1.62 V, 4.06 uVrms of noise and a 3.3 mV mean shift of the
+   5 mV sine at ff_hot.
 
 Operating point not solved at tt and 27 or 37 C
 -----------------------------------------------
 
 At 27 and 37 C p, n and the elements' inner nodes are tied through a few femtosiemens, as much as
-gmin, and ngspice's Newton, gmin and source stepping all fail; the transient fallback leaves out
-50 to 160 mV from vdd/2 and op_converged at 0. Attempts:
+gmin, and ngspice's Newton, gmin and source stepping can all fail; the transient fallback then
+leaves out 50 to 400 mV from vdd/2 and op_converged at 0. The element is limited there by the
+isolator's junction: with 50 mV across it, it passes 0.09 fA at 27 C, 0.21 fA at 37 C, 1.9 fA at
+60 C and 20 fA at ff_hot (a scratch deck of bias, prbias and one element, twenty-element replica).
 
-1. Solver settings and hints: nodesets on out, p, n and recover's nodes; reltol 1e-4 with gear and
-   3e-3; gminsteps and srcsteps of 200; itl1 of 2000; KLU; smaller pivtol and pivrel. None
-   converged at 27 C.
+1. Solver settings and hints on the twenty-element design: nodesets on out, p, n and recover's
+   nodes; reltol 1e-4 with gear and 3e-3; gminsteps and srcsteps of 200; itl1 of 2000; KLU;
+   smaller pivtol and pivrel. None converged at 27 C.
 2. A DC sweep of the settle source from closed to open, as a homotopy through the switches'
    conductance: every point fell back to the transient op, and the run took five minutes.
 3. A current floor of about 2 pA into prbias's reference node, so that ref and the element's gate
    are picosiemens nodes at room temperature: tt at 60 C then converged (out 0.85 mV), 27 and
-   37 C did not, because the element's isolator junction, not its gate, limits it there. The
+   37 C did not, because the isolator junction, not the gate, limits the element there. The
    floor also made the element rectify: the 5 mV sine's mean shift rose to 13.6 mV at tt and
    39 mV at ff_hot against 10 mV, so it was taken out again.
 4. A long transient to steady state (power-up, settle pulse, then 1e5 s) stopped with "timestep
    too small" in the register during the supply ramp.
+5. With the five-element replica and itl1 raised to 1000 in the dc_hold deck, every nominal case
+   converged (tt at 27, 37 and 60 C and ff_hot_rc_high, out within 2.8 mV), and over 30 samples
+   all of 60 C and 105 of the 120 runs at 27 and 37 C, within 12.6 mV. 3, 4, 6 and 2 samples
+   (wide-band 27 and 37 C, low-power 27 and 37 C) still fell back.
+6. KLU beside itl1 solved two of four failing samples and lost others: over the same 120 runs it
+   did no better, so it was not kept.
+7. A DC sweep of temperature from 60 C down to 27 C, as a homotopy from a point that converges:
+   ngspice solves each temperature afresh, and every point fell back.
 
-A converged point at room temperature needs an element whose isolator half also has a gated
-channel; that is left for the next change of the element.
+Rows dc_hold_room and dc_hold_room_converged stay in signoff/pending. The 120 s records of
+DR-23 show the same channel in time at 37 C.
 
 Recover broke the channel's operating point
 -------------------------------------------
@@ -333,16 +345,22 @@ One attempt.
 Baseline after a 700 mV pacemaker pulse
 ---------------------------------------
 
-The overload bench read 302 uV input-referred at tt and 154 uV at ff_hot 50 ms after a 700 mV,
-2 ms differential pulse, against the row's 100 uV; ss_cold read 20.7 uV. A pulse trips recover
-only at its leading edge, while out is at a rail; the switches then hold out near vdd/2 through
-the trailing edge, and the 2.0 ms hold at ff_hot and 2.7 ms at tt ends 0.06 and 0.16 ms after it,
-before the inputs have settled. At ss_cold the hold is 3.6 ms and ends 1.6 ms after the edge.
+The overload bench read 304 uV input-referred at tt and 197 uV at ff_hot 50 ms after a 700 mV,
+2 ms differential pulse, against the row's 100 uV (20.7 uV at ss_cold on the twenty-element
+design). A pulse trips recover only at its leading edge, while out is at a rail; the switches
+then hold out near vdd/2 through the trailing edge, and the 2.0 ms hold at ff_hot and 2.7 ms at
+tt ends 0.06 and 0.16 ms after it. The input capacitors' 21 pC then still sits on the
+electrodes' 47 nF (0.45 mV, decaying with their 0.47 ms), and the channel amplifies what is left
+when the switches open. At ss_cold the hold is 3.6 ms and ends 1.6 ms after the edge.
 
 1. A sink of sixteen long devices in place of eight halved the current: the recover bench read
    holds of 4.1 to 5.0 ms at ff_hot and 5.45 ms at tt on 1.62 V, but at tt on 1.98 V and at
-   ss_cold the hold outlasted the 8 ms between the bench's two trips, so the bench and the
-   overload rows would need retiming. The change was set back, and the row stays open.
+   ss_cold the hold outlasted the 8 ms between the bench's two trips. The change was set back.
+2. Analysis: the hold must end at least 1 ms after a 2 ms pulse, so 3 ms or more at every corner,
+   while the project's own row recover_hold_max keeps it at 5 ms or less. The hold now spreads
+   2.1 times from ff_hot on 1.62 V to ss_cold on 1.98 V (1.8 from the process, through the sink's
+   long narrow devices against the reference mirror, and 1.2 from the supply), so both rows need
+   a timer whose hold spreads less than 1.67 times. That timer is not built; the row stays open.
 
 Simulation
 ----------

@@ -34,6 +34,14 @@ ss_cold_rc_low. Each figure is the worst over the corners. CMRR is the worst of 
 mismatch samples at tt, ss_cold and ff_hot, and the margin is the figure's distance from its
 limit. Lower corners at tt and ss_cold lie below the 1 mHz start of the sweep.
 
+The feedback element and overload recovery changed after that run (issue 10), so rows that hang
+on the element read differently now: at ff_hot the lower corner is about 0.25 Hz (both modes, on
+1.98 and 1.62 V), the wide-band noise 4.06 uVrms and the mean shift under the 5 mV sine 3.3 mV
+(``signoff sim`` on the working tree of the commit that closes issue 10). The channel's own
+operating point, overload recovery and their open rows are in doc/design_review.rst (DR-20 to
+DR-25) and signoff/pending. The table below is that of commit 971d68e until a later CI run
+regenerates it.
+
 | Row | Specification limit | Figure | Worst at | Margin | Plan target |
 |---|---|---|---|---|---|
 | Whole channel gain, transient, tt | 39.5 to 40.5 dB | 39.97 dB | tt | 0.47 dB | 40 +/- 0.15 dB |
