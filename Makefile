@@ -8,11 +8,11 @@ export PDK_ROOT
 # BENCHES OF MAKE TYPICAL
 # signoff sim cannot list a configuration's benches, so they are named here, and a test checks
 # that every bench of every configuration is. Each bench runs at tt with nominal matching, in the
-# modes that its configuration's rows set. The rows of cmrr all take mismatch samples, so it gets
-# both modes from --at instead.
-TYPICAL_CHANNEL    = ac noise loop bias cm_range function inject supply isolation linearity pulse dc_hold recover \
+# modes that its configuration's rows set. The rows of cmrr all take mismatch samples, and those of
+# dc_hold sit at other corners or temperatures, so these two get both modes from --at instead.
+TYPICAL_CHANNEL    = ac noise loop bias cm_range function inject supply isolation linearity pulse recover \
                      overload step model logic_sim logic_flow
-TYPICAL_BOTH_MODES = cmrr
+TYPICAL_BOTH_MODES = cmrr dc_hold
 TYPICAL_OPAMP      = opamp_loop
 TYPICAL_CORES     ?= $(shell nproc)
 

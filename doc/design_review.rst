@@ -289,10 +289,13 @@ row says samples); the clean-clone CI run of that commit judges every row again.
    * - DR-24
      - Documents cited runs that are not in main's history, and kept stale figures.
      - major
-     - Each figure names its run; DR-3, DR-4 and the second review's case 3 have their true
-       status.
-     - this file, doc/failures.rst, doc/datasheet.rst
-     - met
+     - The review table's figures now name the CI run at 971d68e or a run on the working tree;
+       DR-3, DR-4 and the second review's case 3 have their true status; the stale lower corner,
+       Miller capacitance and noise figures of DR-1, DR-5, DR-7 and 2nd-2 were replaced. The
+       README and datasheet tables are still those of the CI run at 971d68e, and say that the
+       element has changed since.
+     - this file, doc/failures.rst, doc/datasheet.rst, README.md
+     - partly met: the older notes in doc/failures.rst were not all read again
    * - DR-25
      - ``make typical`` stopped after 25 s on opamp_loop's undefined mode and at the first
        failing bench.

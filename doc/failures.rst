@@ -362,6 +362,16 @@ when the switches open. At ss_cold the hold is 3.6 ms and ends 1.6 ms after the 
    long narrow devices against the reference mirror, and 1.2 from the supply), so both rows need
    a timer whose hold spreads less than 1.67 times. That timer is not built; the row stays open.
 
+Model bench after the recovery block
+------------------------------------
+
+The first clean-clone run with recover stopped the model bench twice, at every corner: it took
+recover's 54 um stretcher capacitor for a unit of the array ("capacitor units differ in size"),
+and its block deck met an unknown prbias, since signoff serves only the listed pseudores from the
+element's file. The bench now counts only capacitors on the array's nodes, with a test that
+leaves out a stretcher, and adds the element file's other subcircuits to its block deck as it
+does to its channel deck. One attempt.
+
 Simulation
 ----------
 

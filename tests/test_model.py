@@ -142,6 +142,11 @@ def test_capacitor_array_counts_units_by_their_nodes():
     assert counts == {"input_p": 100, "input_n": 100, "feedback": 1, "test": 1, "p_to_vcm": 2}
     assert size == (12.1, 12.1)
 
+    # a capacitor of another block, such as recover's stretcher, is not a unit of the array
+    counts, size = model.capacitor_array(lines[:-1] + [f"xchold hold vss {model.MIM} w=54 l=54", ".ends"])
+    assert counts == {"input_p": 100, "input_n": 100, "feedback": 1, "test": 1, "p_to_vcm": 2}
+    assert size == (12.1, 12.1)
+
 
 def test_capacitor_array_rejects_unequal_sides_and_mixed_units():
     base = [f"xcf n out {model.MIM} w=12.1 l=12.1", f"xcfp p vcm {model.MIM} w=12.1 l=12.1",

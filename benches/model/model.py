@@ -69,12 +69,20 @@ def companion_subckts(netlist_text):
     return lines
 
 
+# The array's units by their nodes, top plate first. Other capacitors of the channel's files,
+# such as recover's stretcher, are not part of it.
+ARRAY_PAIRS = {"input_p": ("p", "inp"), "input_n": ("n", "inn"), "feedback": ("n", "out"),
+               "test": ("n", "tb"), "p_to_vcm": ("p", "vcm")}
+
+
 def capacitor_array(lines):
     units = {}
     size = None
     for line in lines:
         fields = line.split()
         if len(fields) < 4 or fields[3] != MIM:
+            continue
+        if (fields[1], fields[2]) not in ARRAY_PAIRS.values():
             continue
         geometry = dict(field.split("=", 1) for field in fields[4:] if "=" in field)
         if "m" in geometry or "mult" in geometry:
@@ -86,13 +94,7 @@ def capacitor_array(lines):
         pair = (fields[1], fields[2])
         units[pair] = units.get(pair, 0) + 1
 
-    counts = {
-        "input_p": units.get(("p", "inp"), 0),
-        "input_n": units.get(("n", "inn"), 0),
-        "feedback": units.get(("n", "out"), 0),
-        "test": units.get(("n", "tb"), 0),
-        "p_to_vcm": units.get(("p", "vcm"), 0),
-    }
+    counts = {name: units.get(pair, 0) for name, pair in ARRAY_PAIRS.items()}
     if size is None or min(counts.values()) == 0:
         raise ModelError(f"capacitor array not recognised in the channel: {units}")
     if counts["input_p"] != counts["input_n"]:
@@ -177,7 +179,9 @@ def block_parameters(work, header, netlist, unit):
     marker = body.index("vunit unit_top 0 dc 0 ac 1")
     body.insert(marker, f"xunit unit_top 0 {MIM} w={unit[0]:g} l={unit[1]:g}")
     deck = work / "blocks.sp"
-    deck.write_text(deck_with_cells(body[0], header, netlist, body[1:]))
+    # the element's gate bias, prbias, sits in the element's file beside the listed pseudores
+    companions = companion_subckts(Path(netlist).read_text())
+    deck.write_text(deck_with_cells(body[0], header, netlist, companions + body[1:]))
     printed = printed_figures(run_ngspice(deck, work), [
         "idd_wide_a", "idd_low_a", "vcm_ratio",
         "swing_high_wide", "swing_low_wide", "swing_high_low", "swing_low_low"])
