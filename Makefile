@@ -59,14 +59,22 @@ production-test: spice
 
 # EVERY BENCH AT THE TYPICAL CORNER
 # Each group runs even when one before it fails, and the target fails at the end. opamp_loop
-# takes its modes from the row in signoff/opamp.toml.
+# takes its modes from the row in signoff/opamp.toml. signoff sim also fails on a missed row, so
+# tools/typical_verdict.py judges each group as signoff run would: a failed run, a row not
+# measured or a missed row that is not in signoff/pending fails the target.
 TYPICAL_SIM = --corner tt --samples 0 -j $(TYPICAL_CORES)
 
 typical: spice layout
-	@status=0; \
-	$(SIGNOFF) sim signoff/biopreamp.toml $(TYPICAL_CHANNEL) $(TYPICAL_SIM) --out build/typical/channel || status=1; \
-	$(SIGNOFF) sim signoff/biopreamp.toml $(TYPICAL_BOTH_MODES) $(TYPICAL_SIM) --at mode=1,0 --out build/typical/both_modes || status=1; \
-	$(SIGNOFF) sim signoff/opamp.toml $(TYPICAL_OPAMP) $(TYPICAL_SIM) --out build/typical/opamp || status=1; \
+	@mkdir -p build/typical; status=0; \
+	$(SIGNOFF) sim signoff/biopreamp.toml $(TYPICAL_CHANNEL) $(TYPICAL_SIM) --out build/typical/channel \
+		> build/typical/channel.log 2>&1; code=$$?; cat build/typical/channel.log; \
+	$(PYTHON) tools/typical_verdict.py biopreamp build/typical/channel.log $$code || status=1; \
+	$(SIGNOFF) sim signoff/biopreamp.toml $(TYPICAL_BOTH_MODES) $(TYPICAL_SIM) --at mode=1,0 --out build/typical/both_modes \
+		> build/typical/both_modes.log 2>&1; code=$$?; cat build/typical/both_modes.log; \
+	$(PYTHON) tools/typical_verdict.py biopreamp build/typical/both_modes.log $$code || status=1; \
+	$(SIGNOFF) sim signoff/opamp.toml $(TYPICAL_OPAMP) $(TYPICAL_SIM) --out build/typical/opamp \
+		> build/typical/opamp.log 2>&1; code=$$?; cat build/typical/opamp.log; \
+	$(PYTHON) tools/typical_verdict.py opamp build/typical/opamp.log $$code || status=1; \
 	exit $$status
 
 # RECORDS
