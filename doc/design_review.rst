@@ -233,8 +233,9 @@ Review of the signed-off channel
 
 The signed-off channel (commit f90d915) was read again for a patch that records for days.
 DR-20 to DR-25 are its findings. Figures of the fixes come from ``signoff sim`` on the working
-tree of the commit that closes issue 10 (benches named in each row, nominal matching unless a
-row says samples); the clean-clone CI run of that commit judges every row again.
+tree before commits 5854039 to 6eabe67 (benches named in each row, nominal matching unless a row
+says samples) and from the clean-clone CI run at 6eabe67, which gave the same figures where both
+ran (doc/failures.rst, "CI time and make typical in CI").
 
 .. list-table::
    :header-rows: 1
@@ -266,8 +267,9 @@ row says samples); the clean-clone CI run of that commit judges every row again.
        window of 9/22 of vdd about vcm (0.66 V at 1.62 V), then opens them. overload bench at tt
        and ff_hot: 20 mV clip 0.13 to 6.0 uV; 100 mV pulse 35 and 43 uV; 700 mV pulse 304 uV at
        tt and 197 uV at ff_hot, since the hold ends just after the pulse's trailing edge, while
-       the electrodes still carry the input capacitors' charge (20.7 uV at ss_cold, where the
-       hold is longer, on the twenty-element design).
+       the electrodes still carry the input capacitors' charge. In the CI run at 6eabe67 the
+       700 mV pulse read 305 uV at tt, 220 at ff_hot_rc_high, 203 at ff_hot and 14.5 at ss_cold,
+       where the hold is longer; the clips read 11.5 uV at most.
      - recover and overload benches, rows recover_*, pace_*, clip_*
      - pace_large in signoff/pending; the others met
    * - DR-22
@@ -301,10 +303,12 @@ row says samples); the clean-clone CI run of that commit judges every row again.
        failing bench.
      - major
      - make typical runs every bench of every configuration at tt, in both modes where a bench
-       has them, and goes on past a failure; a test checks that it names every bench, and CI
-       runs it.
+       has them, goes on past a failure, and judges each group as signoff run does, so only a
+       failed run or a miss that is not pending fails it; a test checks that it names every
+       bench, and CI runs it.
      - tests/test_typical.py, .ci/run
-     - met
+     - met in a clean clone at commit 27b562f; the CI run at 6eabe67 failed on it before the
+       verdict was added
 
 Records outside CI
 ------------------

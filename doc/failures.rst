@@ -372,6 +372,29 @@ element's file. The bench now counts only capacitors on the array's nodes, with 
 leaves out a stretcher, and adds the element file's other subcircuits to its block deck as it
 does to its channel deck. One attempt.
 
+CI time and make typical in CI
+------------------------------
+
+The clean-clone run of ``.ci/run`` at commit 6eabe67, with an empty HOME on 8 cores, took 61
+minutes against the 25 asked for: the tests took 9 minutes, the channel's rows 52 (3106 s) and its
+faults 7, while make typical ran beside them. Its verdicts were SIGNOFF OPEN for the channel
+(63 of 66 row items, the three open ones those in signoff/pending; 4 of 4 faults caught) and
+SIGNOFF PASS for the op-amp. It still ended with exit 2, because signoff sim also exits 1 on a
+missed row and make typical failed on pace_large at tt, which is pending. tools/typical_verdict.py
+now judges each group as signoff run does (commit 27b562f); that fix was run as ``make typical``
+in a clean clone, not through a whole ``.ci/run`` again.
+
+Attempts on the time:
+
+1. The supply bench's window moved from 18 to 20 ms after the settle pulse to 3 to 5 ms; its 180
+   mismatch runs were 44% of CI's processor time before.
+2. The overload bench's step limit went from 20 to 100 us, which moved no figure by more than
+   0.5 uV at tt.
+
+The new rows added more than these saved: 300 operating points of dc_hold, 25 overload and 10
+step transients and a fault on step_lp. The time stays over the limit; the next places are the
+inject, cm_range and linearity transients and the overload rows at the passive crossings.
+
 Simulation
 ----------
 
