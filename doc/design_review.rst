@@ -307,8 +307,8 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        failed run or a miss that is not pending fails it; a test checks that it names every
        bench, and CI runs it.
      - tests/test_typical.py, .ci/run
-     - met in a clean clone at commit 27b562f; the CI run at 6eabe67 failed on it before the
-       verdict was added
+     - open: the CI run at 6eabe67 failed on it before the verdict was added (27b562f), and
+       no clean-clone run of the fixed target has finished yet
 
 Records outside CI
 ------------------
