@@ -307,8 +307,8 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        failed run or a miss that is not pending fails it; a test checks that it names every
        bench, and CI runs it.
      - tests/test_typical.py, .ci/run
-     - open: the CI run at 6eabe67 failed on it before the verdict was added (27b562f), and
-       no clean-clone run of the fixed target has finished yet
+     - met: make typical at 27b562f in a clean clone ended with exit 0; the CI run at 6eabe67
+       had failed on it before the verdict was added
 
 Records outside CI
 ------------------

@@ -381,9 +381,9 @@ faults 7, while make typical ran beside them. Its verdicts were SIGNOFF OPEN for
 (63 of 66 row items, the three open ones those in signoff/pending; 4 of 4 faults caught) and
 SIGNOFF PASS for the op-amp. It still ended with exit 2, because signoff sim also exits 1 on a
 missed row and make typical failed on pace_large at tt, which is pending. tools/typical_verdict.py
-now judges each group as signoff run does (commit 27b562f), with tests on a log of that run; a
-clean-clone ``make typical`` at 27b562f was started but had not finished when the session ended,
-and no whole ``.ci/run`` has run on it.
+now judges each group as signoff run does (commit 27b562f). ``make typical`` at 27b562f in a clean
+clone with an empty HOME then ended with exit 0 in 31 minutes, its one missed row pace_large,
+which is pending; no whole ``.ci/run`` has run on that commit.
 
 Attempts on the time:
 
