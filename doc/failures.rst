@@ -6,7 +6,7 @@ named, unless a note says the extraction. A failing figure comes from a run on t
 of that moment, before the fix was committed: ``signoff sim``, or an op-amp test deck that is not
 kept in the project. Fixed figures of the first channel come from ``make check`` in a clean clone
 at commit bb2ffeb, and those of the notes from DR-9 on from ``signoff sim`` on the working tree
-before commit a068410.
+before commit cedff49, the commit that brought the extracted op-amp into the channel.
 
 Settle loop unstable (pm_settle)
 --------------------------------
@@ -412,7 +412,7 @@ Simulation
   now use 1 TOhm and scale the copied current instead.
 - The trapezoid rule overstated the steep junction noise at the low end of the linear noise sweep
   by about 4%. measure.py now integrates each segment as a power law.
-- The first clean-clone run with the extracted op-amp (commit a068410) gave no value for
+- The first clean-clone run with the extracted op-amp (the work of commit cedff49) gave no value for
   ratio_match, because the bias bench probed the op-amp's devices by their schematic names and
   the extraction renumbers them. The bench now writes every device's current with ``show``, and
   measure.py finds the tail and output devices by their nets in the netlist that ran. On the
