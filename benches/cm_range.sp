@@ -22,10 +22,12 @@ cen en inn 47n
 
 * MEASUREMENTS
 * fitted over 10 to 50 ms, well after the settle pulse
+* The 100 us step limit, 200 steps a period at 50 Hz, moved cm_cmrr_db by at most 0.04 dB against
+* 20 us, at tt, ss_cold and ff_hot in both modes.
 .save v(out) v(half) v(common) v(ep) v(en)
 .control
 set wr_singlescale
-tran 20u 50m 0 20u
+tran 20u 50m 0 100u
 linearize v(out) v(half) v(common) v(ep) v(en)
 wrdata cm_range.txt v(common)-v(half) v(ep)-v(en) v(out)-v(half)
 .endc

@@ -22,12 +22,14 @@ cen en inn 47n
 * The baseline is the mean of out over 5 to 10 ms. The sine runs 125 ms, in which the first
 * channel's walk reached its size, and distortion and the mean are taken over its last two
 * periods, 85 to 135 ms.
-* recover's fires are counted from 5 ms, after its own hold at power-up
+* recover's fires are counted from 5 ms, once the power-up is over
+* The 100 us step limit, 250 steps a period, moved thd_pct by at most 0.0003 (low-power, ss_cold)
+* and mean_shift_mv by at most 0.04 mV against 20 us, at tt, ss_cold and ff_hot in both modes.
 .save v(out) v(xdut.xchannel.xrecover.fire)
 .csparam supply = {vdd}
 .control
 set wr_singlescale
-tran 20u 135m 0 20u
+tran 20u 135m 0 100u
 linearize v(out) v(xdut.xchannel.xrecover.fire)
 wrdata linearity.txt v(out)
 let fire = v(xdut.xchannel.xrecover.fire)/supply

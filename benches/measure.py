@@ -733,6 +733,18 @@ def hold_time(time, flag, since):
     raise MeasureError(f"the flag is low at {since:g} s")
 
 
+# Time from the end of a spike to the fall of the flag that it raised. The spike may end before
+# the comparators answer, so the flag must rise between its start and 100 us after its end; a
+# flag still high from an earlier trip is not the spike's.
+def spike_hold(time, flag, start, stop, answer=100e-6):
+    for rise, fall in high_intervals(time, flag):
+        if start <= rise <= stop + answer:
+            if math.isinf(fall):
+                raise MeasureError(f"the flag raised by the spike at {start:g} s never falls")
+            return fall - stop
+    raise MeasureError(f"the flag does not rise within {answer:g} s of the spike at {start:g} s")
+
+
 class Recovery(NamedTuple):
     shift: float
     start: float
@@ -1056,6 +1068,8 @@ def _window_edges(args):
     for side, (start, stop) in (("high", args.high), ("low", args.low)):
         figures.append((f"window_{side}_v", level_at_rise(time, level, flag, start, stop)))
         holds.append((side, 1e6 * hold_time(time, flag, stop)))
+    if args.spike:
+        holds.append(("spike", 1e6 * spike_hold(time, flag, *args.spike)))
     figures += [(f"hold_{side}_us", value) for side, value in holds]
     figures += [("hold_min_us", min(value for _, value in holds)),
                 ("hold_max_us", max(value for _, value in holds)),
@@ -1208,6 +1222,8 @@ def _parser():
                         help="ramp of out below vcm, in s; out returns to vcm at STOP")
     window.add_argument("--idle", nargs=2, type=float, required=True, metavar=("START", "STOP"),
                         help="window of the idle current, in s")
+    window.add_argument("--spike", nargs=2, type=float, metavar=("START", "STOP"),
+                        help="brief excursion of out past an edge, in s; its hold counts from STOP")
     window.set_defaults(run=_window_edges)
 
     recovery = kinds.add_parser("recovery", help="shift of out after an overload, taken after recover lets go")

@@ -35,7 +35,7 @@ x9 top bottom units10
 * One feedback state: the op-amp with its own bias, the channel's capacitor array on p and n, the
 * electrodes behind it and the output load. The Tian probe breaks the loop at the op-amp output.
 .subckt state iref mode settle half vdd vss
-xbias iref mode settle vbp vbn vcn vcp vabp vabn vcm vpr vwh vwl vbr vdd vss bias
+xbias iref mode settle vbp vbn vcn vcp vabp vabn vcm vwh vwl vbr vdd vss bias
 xamp p n amp_out vbp vbn vcn vcp vabp vabn vdd vss opamp
 
 xcinp p inp units100

@@ -20,7 +20,7 @@ xsettle2 settleb 0 0 vdd vdd settle sky130_fd_sc_hd__inv_1
 
 * DEVICE UNDER TEST
 * p on vcm and n on out, as the pseudo-resistors hold them at DC
-xbias iref mode settle vbp vbn vcn vcp vabp vabn vcm vpr vwh vwl vbr vdd 0 bias
+xbias iref mode settle vbp vbn vcn vcp vabp vabn vcm vwh vwl vbr vdd 0 bias
 xa vcm out out vbp vbn vcn vcp vabp vabn vdd 0 opamp
 
 * LOAD

@@ -20,12 +20,14 @@ cen en inn 47n
 
 * MEASUREMENTS
 * baseline over 5 to 10 ms before the pulse and over 57 to 62 ms, the 5 ms ending 50 ms after it
-* recover's fires are counted from 5 ms, after its own hold at power-up
+* recover's fires are counted from 5 ms, once the power-up is over
+* The 100 us step limit moved baseline_uv by at most 0.12 uV and peak_v by at most 0.3 mV against
+* 20 us, at tt, ss_cold and ff_hot. The pulse edges still get their own short steps.
 .save v(out) v(xdut.xchannel.xrecover.fire)
 .csparam supply = {vdd}
 .control
 set wr_singlescale
-tran 10u 62m 0 20u
+tran 10u 62m 0 100u
 linearize v(out) v(xdut.xchannel.xrecover.fire)
 wrdata pulse.txt v(out)
 let fire = v(xdut.xchannel.xrecover.fire)/supply

@@ -23,10 +23,13 @@ xsettle2 settleb 0 0 logic logic settle_in sky130_fd_sc_hd__inv_1
 
 * WATCHED OUTPUT
 * ramps from vdd/2 to 0.46 vdd either side, 0.4 mV/us at 1.8 V, and jumps back at 10 and 18 ms
-vout out half pwl(0 0 8m 0 10m {0.46*vdd} 10.001m 0 16m 0 18m {-0.46*vdd} 18.001m 0)
+* The 1 us spike at 23 ms is as short as a trip in the channel, where settle pulls out back within
+* a microsecond. Its hold fell to 2.2 ms, against 2.7 ms after the ramp, with the first timer.
+vout out half pwl(0 0 8m 0 10m {0.46*vdd} 10.001m 0 16m 0 18m {-0.46*vdd} 18.001m 0
++ 23m 0 23.0001m {0.46*vdd} 23.001m {0.46*vdd} 23.0011m 0)
 
 * DEVICE UNDER TEST
-xbias iref mode settle vbp vbn vcn vcp vabp vabn vcm vpr vwh vwl vbr vdd 0 bias
+xbias iref mode settle vbp vbn vcn vcp vabp vabn vcm vwh vwl vbr vdd 0 bias
 xrecover out settle_in vwh vwl vbr settle vrec 0 recover
 
 * MEASUREMENTS
@@ -35,7 +38,7 @@ xrecover out settle_in vwh vwl vbr settle vrec 0 recover
 .csparam supply = {vdd}
 .control
 set wr_singlescale
-tran 2u 24m 0 10u
+tran 2u 28m 0 10u
 linearize v(out) v(vcm) v(settle) i(vrec)
 let flag = v(settle)/supply
 let idd = -i(vrec)

@@ -1,10 +1,10 @@
 Supply current and output offset of the whole channel, logic idle after the settle pulse
 * MODELS AND CELLS
 .include ../spice/biopreamp.spice
-.include channel_powered.inc
+.include channel_powered_dc.inc
 
 * LOGIC INPUTS
-vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
+vmodesrc modesrc 0 {mode*vdd}
 vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
 vclksrc clksrc 0 pwl(0 0 1 0)
 vdatasrc datasrc 0 pwl(0 0 1 0)

@@ -26,8 +26,7 @@ Blocks
      - Wide-swing cascode mirror of iref, three 0.5 uA units a branch. The mode pin opens two
        units of each scaled branch, and the folded-branch and class-AB references follow the
        tail's ratio through cascodes that copy the tail's drain voltage. vcm and recover's
-       window edges vwh and vwl come from one string of 22 poly resistors; the tap vpr, the
-       old element's gate, is no longer used.
+       window edges vwh and vwl come from one string of 22 poly resistors.
    * - pseudo-resistor
      - spice/pseudores.spice
      - An lvt element in a well on vcm, its gate from prbias, and an off isolator on the b side
@@ -36,9 +35,10 @@ Blocks
        the junctions on p and n over temperature and process.
    * - overload recovery
      - spice/recover.spice
-     - Two comparators against vwh and vwl, 9/22 of vdd either side of vcm, fill a 5.8 pF
-       stretcher that a 2.5 nA sink empties; settle_all, the OR of the register's settle and
-       the stretcher, closes the settle switches for 2 to 4.5 ms after out last left the window.
+     - Two comparators against vwh and vwl, 9/22 of vdd either side of vcm, fill a MOS hold
+       capacitor of about 6 pF that a 1.9 nA sink, copied from iref through like units, empties.
+       settle_all, the OR of the register's settle and the timer, closes the settle switches for
+       3.2 to 4.2 ms after out last left the window.
    * - settle switch
      - spice/tsettle.spice
      - T-switch: lvt PMOS on the a side in a well on vcm, a rail-bodied transmission gate on

@@ -105,6 +105,10 @@ The table is written by ``tools/datasheet_table.py`` from the values that one ``
 each configuration left in build/signoff. Each row gives the least, the typical (tt) and the
 greatest value over its corners and samples. The source column says whether the figure comes
 from the schematic, from the channel with the op-amp's extraction, or from the model bench.
+Every row is met except the two operating-point rows at tt and 27 or 37 C (dc_hold_room and its
+convergence row). There ngspice finds no operating point in 12 of the 120 mismatch runs, and the
+figure of its transient fallback (up to 127 mV) stands for them; the 108 runs that converge hold
+out within 12.1 mV of vdd/2, as the 120 s transient records do at 37 C.
 
 .. include:: datasheet_table.rst
 
@@ -118,16 +122,19 @@ pulse a few millivolts between p and n reach out a hundred times larger. Pulse r
 power-up and after each change of the mode pin. The switches open 17 to 55 us after settle is
 released.
 
-**Overload recovery.** The channel restores itself. When out leaves a window of 9/22 of vdd
-about vcm (0.66 V at 1.62 V, 0.81 V at 1.98 V), recover closes the settle switches at once and
-holds them for 2 to 4.5 ms after out last left the window, then opens them as after a settle
-pulse (recover bench, tt, ss_cold and ff_hot). A 5 mV signal never trips it. While recover holds,
-out sits near vdd/2 and carries no signal, so the SoC sees a flat stretch of a few milliseconds
-after a pacemaker pulse, a clipping artefact or a re-seated electrode, and the baseline returns
-within the rows' 100 uV input-referred except after a 700 mV, 2 ms pulse at tt and ff_hot, where
-the switches open too soon after the pulse's trailing edge (signoff/pending, pace_large). No
-register bit shows a recovery; the SoC can see it as out resting at vdd/2. The model has no
-recovery.
+**Overload recovery.** The channel restores itself. When out leaves a window of 9/22 of vdd about
+vcm (0.66 V at 1.62 V, 0.81 V at 1.98 V), recover closes the settle switches at once and holds
+them for 3.2 to 4.2 ms after out last left the window, then opens them as after a settle pulse
+(recover bench at the five corners on 1.62 and 1.98 V, CI run at 3d00b35). A 5 mV signal never
+trips it. While recover holds, out sits near vdd/2 and carries no signal, so the SoC sees a flat
+stretch of a few milliseconds after a pacemaker pulse, a clipping artefact or a re-seated
+electrode. A pulse of up to 2 ms trips recover at its leading edge, and the switches open at least
+1 ms after its trailing edge, once the electrodes have given back the input capacitors' charge.
+The baseline then returns within 34 uV input-referred of its level before a 700 mV, 2 ms pulse
+(overload bench at the five corners in the CI run at 3d00b35). A pulse longer than the hold trips
+recover again at its trailing edge, but one of 2.4 to 4.2 ms, longer than a pacemaker's, can end
+less than 1 ms before the switches open and leave a larger step. No register bit shows a recovery;
+the SoC can see it as out resting at vdd/2. The model has no recovery.
 
 **Test modes.** Load a mode with one frame and return with a frame of mode 00, or with rst_n.
 Before inject mode, read vcm in bias-monitor mode and park atb there through the tester's

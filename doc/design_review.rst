@@ -6,8 +6,9 @@ cases through it by hand and reported only faults they could show. A second read
 plan and the specification added three more cases. Each finding is listed below with the fix
 we made, the run or test that covers it and where it stands now. Figures of a held case come
 from ``signoff sim`` on the schematic before its fix, at the corner named. Those of the fixed
-design come from the run of ``.ci/run`` in a clean clone at commit 971d68e that gives the
-README's results, with the op-amp extracted, unless a row names another run.
+design come from the run of ``.ci/run`` in a clean clone at commit 971d68e, with the op-amp
+extracted, unless a row names another run. The README's results now come from the CI run at
+3d00b35.
 
 Findings
 --------
@@ -253,25 +254,26 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        isolator passed about a femtoampere against picosiemens of junction on n.
      - critical
      - The element's gate comes from prbias, a five-element replica held at a reference
-       junction's leakage, so the element tracks the junctions on p and n. dc_hold: out within
-       12.6 mV of vdd/2 over 30 samples at ff_hot in both modes, and 13.0 mV at tt and 60 C. At
-       27 and 37 C 15 of 120 mismatch runs find no operating point in ngspice; the others are
-       within 12.6 mV.
+       junction's leakage, so the element tracks the junctions on p and n. dc_hold in the CI run
+       at 3d00b35: out within 12.5 mV of vdd/2 over 30 samples at ff_hot and ff_hot_rc_high in
+       both modes, and 14.2 mV at tt and 60 C. At 27 and 37 C 12 of 120 mismatch runs find no
+       operating point in ngspice; the other 108 are within 12.1 mV.
      - dc_hold bench, rows dc_hold_hot, dc_hold_tt, dc_hold_room and their _converged rows
      - met at ff_hot, ff_hot_rc_high and tt at 60 C; dc_hold_room in signoff/pending
    * - DR-21
      - A clipping 20 mV pulse or a 700 mV pacemaker pulse left out at a rail at ff_hot, and a
        700 mV pulse left a 237 uV input-referred step at tt.
      - critical
-     - spice/recover.spice closes the settle switches for 2 to 4.5 ms after out last left a
-       window of 9/22 of vdd about vcm (0.66 V at 1.62 V), then opens them. overload bench at tt
-       and ff_hot: 20 mV clip 0.13 to 6.0 uV; 100 mV pulse 35 and 43 uV; 700 mV pulse 304 uV at
-       tt and 197 uV at ff_hot, since the hold ends just after the pulse's trailing edge, while
-       the electrodes still carry the input capacitors' charge. In the CI run at 6eabe67 the
-       700 mV pulse read 305 uV at tt, 220 at ff_hot_rc_high, 203 at ff_hot and 14.5 at ss_cold,
-       where the hold is longer; the clips read 11.5 uV at most.
+     - spice/recover.spice closes the settle switches for 3.2 to 4.2 ms after out last left a
+       window of 9/22 of vdd about vcm (0.66 V at 1.62 V), then opens them. The first timer's
+       hold ended just after a 2 ms pulse's trailing edge at tt and ff_hot, while the electrodes
+       still carried the input capacitors' charge (305 uV at tt in the CI run at 6eabe67). Its
+       rebuild (commit b6388ab) fills the hold node on a 1 us trip, copies its sink from like
+       units and uses a MOS hold capacitor, so the hold ends at least 1.2 ms after the trailing
+       edge. Overload bench at the five corners in the CI run at 3d00b35: 700 mV pulse 33.8 uV,
+       100 mV pulse 11.6 uV and 20 mV clip 11.1 uV at most.
      - recover and overload benches, rows recover_*, pace_*, clip_*
-     - pace_large in signoff/pending; the others met
+     - met
    * - DR-22
      - After a lasting 100 mV electrode step out stayed at the rail, with only a millihertz
        lower corner to bring it back.
@@ -294,8 +296,7 @@ ran (doc/failures.rst, "CI time and make typical in CI").
      - The review table's figures now name the CI run at 971d68e or a run on the working tree;
        DR-3, DR-4 and the second review's case 3 have their true status; the stale lower corner,
        Miller capacitance and noise figures of DR-1, DR-5, DR-7 and 2nd-2 were replaced. The
-       README and datasheet tables are still those of the CI run at 971d68e, and say that the
-       element has changed since.
+       README's tables and the datasheet's table were written again from the CI run at 3d00b35.
      - this file, doc/failures.rst, doc/datasheet.rst, README.md
      - partly met: the older notes in doc/failures.rst were not all read again
    * - DR-25
@@ -307,8 +308,9 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        failed run or a miss that is not pending fails it; a test checks that it names every
        bench, and CI runs it.
      - tests/test_typical.py, .ci/run
-     - met: make typical at 27b562f in a clean clone ended with exit 0; the CI run at 6eabe67
-       had failed on it before the verdict was added
+     - met: make typical at 27b562f in a clean clone ended with exit 0, and so did the CI run
+       at 3d00b35, which runs it; the CI run at 6eabe67 had failed on it before the verdict was
+       added
 
 Records outside CI
 ------------------

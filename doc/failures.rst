@@ -316,9 +316,18 @@ isolator's junction: with 50 mV across it, it passes 0.09 fA at 27 C, 0.21 fA at
    did no better, so it was not kept.
 7. A DC sweep of temperature from 60 C down to 27 C, as a homotopy from a point that converges:
    ngspice solves each temperature afresh, and every point fell back.
+8. Nodesets at vdd/2 on every femtoampere node (p, n, both elements' inner nodes, prbias's
+   reference node) and on out, on the 120 runs of the CI run at 3d00b35: 9 of its 12 failing runs
+   then converged, within 6.6 mV, but 9 of its 108 converging runs fell back, so the count stayed
+   at 12. Not kept.
 
 Rows dc_hold_room and dc_hold_room_converged stay in signoff/pending. The 120 s records of
-DR-23 show the same channel in time at 37 C.
+DR-23 show the same channel in time at 37 C. The rebuilt recovery timer (commit b6388ab) changed
+which runs fail but not how many: in the CI run at 3d00b35 12 of the 120 runs fell back (up to
+127 mV) and the 108 others were within 12.1 mV. The nominal low-power case at 27 C, which
+converged before, now falls back too, and make typical prints it with op_converged 0. With the
+timer's reference chain fed from pb instead, the same case converged, so the cause is again the
+solver's path and not the circuit.
 
 Recover broke the channel's operating point
 -------------------------------------------
@@ -361,6 +370,20 @@ when the switches open. At ss_cold the hold is 3.6 ms and ends 1.6 ms after the 
    2.1 times from ff_hot on 1.62 V to ss_cold on 1.98 V (1.8 from the process, through the sink's
    long narrow devices against the reference mirror, and 1.2 from the supply), so both rows need
    a timer whose hold spreads less than 1.67 times. That timer is not built; the row stays open.
+3. A trip in the channel lasts about 1 us, until settle pulls out back inside the window, and in
+   that time the 1 um wide pull-ups filled the hold node only to 1.43 V of 1.8 V. The hold in the
+   channel was therefore 2.15 ms at tt, where the recover bench, whose slow ramp keeps the
+   comparator tripped, read 3.0 ms. The timer was rebuilt: pull-ups 4 um wide (hold now fills to
+   1.79 V), a sink copied from a diode of its own unit, fed by sixteen series units of the
+   reference mirror's 4/4 um device (the 0.5/8 um unit had moved the sink current 1.35 times from
+   ff to ss), and a PMOS in accumulation as the hold capacitor in place of the MIM, whose cap
+   corners had moved the hold 1.28 times. The recover bench reads holds of 3.23 to 4.18 ms over
+   the five corners on 1.62 and 1.98 V, and the overload bench reads 13.0 uV at tt, 31.7 at
+   ss_cold, 28.8 at ss_cold_rc_low, 6.3 at ff_hot and 6.4 at ff_hot_rc_high after the 700 mV pulse
+   (signoff sim of the recover, overload and step benches at the five corners on the circuit of
+   commit b6388ab). The row is met. The recover bench now also trips the block with a 1 us spike
+   and counts its hold in both hold rows: on the first timer that hold read 2.2 ms at tt on
+   1.62 V, against 2.7 ms after the bench's ramps, and on the rebuilt one 3.34 ms against 3.34.
 
 Model bench after the recovery block
 ------------------------------------
@@ -393,8 +416,36 @@ Attempts on the time:
    0.5 uV at tt.
 
 The new rows added more than these saved: 300 operating points of dc_hold, 25 overload and 10
-step transients and a fault on step_lp. The time stays over the limit; the next places are the
-inject, cm_range and linearity transients and the overload rows at the passive crossings.
+step transients and a fault on step_lp.
+
+3. The supply bench starts with its supplies, iref and mode pin at DC (benches/
+   channel_powered_dc.inc), which saves the ramp's 360 short steps: 22 to 14 s a run at tt and
+   63 to 31 s at ss_cold, alone on a core. Its figures moved by at most 0.1% and 0.44 mV, and
+   the worst out_offset sample of the CI run below reads 34.69 mV with the ramp as without it.
+   The linearity, pulse and cm_range decks take a 100 us step limit in place of 20 us, which
+   halved linearity and pulse and cut cm_range by a third, with every figure within 2% of its
+   distance to its limit at tt, ss_cold and ff_hot. Starting pulse, cm_range and isolation at DC
+   was tried and dropped, because their figures read the drift after power-up (cm_range fell
+   from 104 to 80 dB at ff_hot in low-power mode). Larger steps in step and function, shorter
+   windows and solver hints for a faster operating point gained little or moved figures. The
+   inject transient is mostly its two register frames at 10 MHz, dc_hold is its operating point
+   and cmrr is short AC runs, so these three stay as they are.
+4. The monitor_wide_gate and recover_watches_vcm faults now fail one-corner rows (atb_vcm_hot at
+   ff_hot, step_lp_tt at tt) that share their full rows' runs, so the fault check runs 4 and 1
+   transients in place of 20 and 5: 158 s in place of 418 s.
+
+The clean-clone run at commit 3d00b35, with an empty HOME on 8 cores, took 51.5 minutes: the
+tests 8.4 minutes (254 passed), the channel's rows 2796 s, its faults 158 s and the op-amp's
+configuration about a minute, with make typical beside them (3970 processor-seconds). The
+channel's rows took 20,900 processor-seconds against 23,400 at 6eabe67: supply fell from 8,100
+to 5,300 and linearity from 1,660 to 800, while the overload rows took 2,900 against 1,760,
+which we have not looked into. Verdicts: SIGNOFF OPEN for the channel
+(66 of 68 row items; the open ones are the two rows in signoff/pending; 4 of 4 faults caught),
+SIGNOFF PASS for the op-amp, exit 0. The time is still twice the 25 minutes asked for. What is
+left is in the number of runs the rows ask for (180 mismatch transients for out_offset, 300
+operating points for dc_hold, 180 AC runs for the CMRR rows) at 15 to 40 s for each transient
+of the whole channel, most of it the power-up, the reset and the settle pulse with the
+register's 560 transistors, and no row is given fewer samples to save time.
 
 Simulation
 ----------

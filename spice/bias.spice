@@ -1,4 +1,4 @@
-.subckt bias iref mode settle vbp vbn vcn vcp vabp vabn vcm vpr vwh vwl rg vdd vss
+.subckt bias iref mode settle vbp vbn vcn vcp vabp vabn vcm vwh vwl rg vdd vss
 * REFERENCE MIRROR
 * wide-swing cascode, 200k puts the cascode sources 0.2 V up; 1 uA in, 0.5 uA units out
 xrr iref rg vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -80,16 +80,15 @@ xrcn rcn vss vss sky130_fd_pr__res_high_po_0p35 l=110
 xmrabn vabn vabn an1 vss sky130_fd_pr__nfet_01v8_lvt w=96 l=3 as=27.84 ad=27.84 ps=192.6 pd=192.6
 xmrno an1 an1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* VCM AND PSEUDO-RESISTOR GATE DIVIDER
-* 22 units of 100k; vpr sits at 16/22 of vdd, about 0.4 V above vcm, and the recovery window
-* edges vwh and vwl sit 9 units either side of vcm
+* VCM AND RECOVERY WINDOW DIVIDER
+* 22 units of 100k; the window edges vwh and vwl sit 9 units either side of vcm
 xrd1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd2 d1 vwh vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd3 vwh d3 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd4 d3 d4 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd5 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd6 d5 vpr vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd7 vpr d7 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd6 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd7 d6 d7 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd8 d7 d8 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd9 d8 d9 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd10 d9 d10 vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -110,7 +109,6 @@ xrd22 d21 vss vss sky130_fd_pr__res_high_po_0p35 l=100
 * vcm feeds the wells, the T-switch mid nodes and the reference capacitors
 xccm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xccm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xccp vpr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends
 
 .subckt biasunit out gn gc en vdd vss

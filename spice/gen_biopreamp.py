@@ -26,7 +26,7 @@ lines = [
     "* pin of its own, so the loop bench can break the loop there; everywhere else it joins out.",
     ".subckt channel inp inn amp_out out atb iref mode settle short_en inject_en monitor_en vdd vss",
     "* BIAS AND OP-AMP",
-    "xbias iref mode settle_all vbp vbn vcn vcp vabp vabn vcm vpr vwh vwl vbr vdd vss bias",
+    "xbias iref mode settle_all vbp vbn vcn vcp vabp vabn vcm vwh vwl vbr vdd vss bias",
     "xamp p n amp_out vbp vbn vcn vcp vabp vabn vdd vss opamp",
     "",
     "* INPUT CAPACITORS",

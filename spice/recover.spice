@@ -11,6 +11,33 @@ xbp1a taill pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.
 xbp1b taill pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbp2 triplo pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* TIMER REFERENCE
+* Sixteen units of the reference mirror's own 4/4 um device in series carry 1/16 of iref, and the
+* sink below copies three parallel units of its own geometry, so every ratio is one of like
+* devices. The 0.5/8 um units above, mirrored straight onto a long sink, moved the hold 1.35 times
+* from ff to ss, through the kit's size bins.
+xtn1 tp vbr t1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn2 t1 vbr t2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn3 t2 vbr t3 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn4 t3 vbr t4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn5 t4 vbr t5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn6 t5 vbr t6 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn7 t6 vbr t7 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn8 t7 vbr t8 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn9 t8 vbr t9 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn10 t9 vbr t10 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn11 t10 vbr t11 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn12 t11 vbr t12 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn13 t12 vbr t13 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn14 t13 vbr t14 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn15 t14 vbr t15 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtn16 t15 vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xtp1 tp tp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtp2 sg tp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsd1 sg sg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsd2 sg sg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsd3 sg sg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * HIGH EDGE
 * vwh sits 9/22 of vdd above vcm, near vdd, so the pair is NMOS. The out side's current is
 * mirrored onto triphi against one unit, half the tail, so triphi rises where the pair balances
@@ -38,28 +65,32 @@ xel1 trbl triplo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps
 xel2 trbl triplo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * HOLD
-* hold rests at vss. Either edge fills xchold at once through xd1 or xd2; afterwards the sink
-* empties it at about 2.5 nA through eight long devices in series, and fire stays high until
-* hold falls through the threshold of xi1, 2 to 4.5 ms after the last trip. That is over four
-* times the 0.47 ms of the electrodes' 10 kOhm and 47 nF. A 2 ms pacemaker pulse trips only its
-* leading edge, so at tt and ff_hot the switches open just after its trailing edge, too early:
-* the pace_large row is open for that. Once hold is below the threshold the long xk1 pins it to
-* vss, so the slow ramp crosses the threshold only once; xd1 and xd2 overpower it. They are 1 um
-* long because at 0.15 um their leakage when off outweighs the sink at ff_hot, and hold then
-* never empties. Every node here that rests high is an inverter output: a stretcher resting high
-* on nanoamperes, as a first cut had, is pulled low by the solver's gmin stepping and flips the
-* settle switches on the way, so the channel's operating point did not converge.
-xd1 hold trbh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xd2 hold trbl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xs1 hold vbr s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xs2 s1 vbr s2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xs3 s2 vbr s3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xs4 s3 vbr s4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xs5 s4 vbr s5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xs6 s5 vbr s6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xs7 s6 vbr s7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xs8 s7 vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xchold hold vss sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+* hold rests at vss. Either edge fills the hold capacitor through xd1 or xd2, and the sink then
+* empties it at 1.9 nA (62.5 nA over 33), so fire stays high for 3.2 to 4.2 ms after the last trip.
+* A 2 ms pacemaker pulse trips only at its leading edge, and the hold must outlast its trailing
+* edge by twice the electrodes' 0.47 ms. xd1 and xd2 are wide because a trip lasts only until
+* settle pulls out back, about 1 us: at 1 um wide they filled hold to 1.43 V of 1.8 and cut the
+* hold by more than a quarter. They are 1 um long because at 0.15 um their leakage when off outweighs the
+* sink at ff_hot. Once hold is below the threshold the long xk1 pins it to vss, so the slow ramp
+* crosses the threshold only once. Every node here that rests high is an inverter output: a
+* stretcher resting high on nanoamperes is pulled low by the solver's gmin stepping and flips the
+* settle switches on the way, so the channel's operating point does not converge.
+xd1 hold trbh vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xd2 hold trbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xs1 hold sg s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs2 s1 sg s2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs3 s2 sg s3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs4 s3 sg s4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs5 s4 sg s5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs6 s5 sg s6 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs7 s6 sg s7 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs8 s7 sg s8 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs9 s8 sg s9 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs10 s9 sg s10 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs11 s10 sg vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* a PMOS in accumulation, its well at vss: the MIM's 11% cap corners moved the hold 1.28 times
+xchold1 vss hold vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
+xchold2 vss hold vss vss sky130_fd_pr__pfet_01v8 w=20 l=20 as=5.8 ad=5.8 ps=40.58 pd=40.58
 xi1p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xi1n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xk1 hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42

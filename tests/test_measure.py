@@ -913,6 +913,46 @@ def test_cli_window_known_answer(tmp_path, hold_high, hold_low):
     assert values["idle_ua"] == pytest.approx(0.3, rel=1e-6)
 
 
+def spiked_record(hold_spike):
+    # the detector record, run on to 28 ms with a 1 us spike of out past the upper edge at 23 ms
+    time, level, flag, current = detector_record()
+    time = np.round(np.arange(0, 28e-3 + 5e-7, 1e-6), 9)
+    level = np.concatenate([level, np.zeros(len(time) - len(level))])
+    level = np.where((time >= 23e-3) & (time < 23.001e-3), 0.828, level)
+    flag = np.maximum(np.concatenate([flag, np.zeros(len(time) - len(flag))]),
+                      stretches(time, (23.003e-3, 23.001e-3 + hold_spike)))
+    current = 0.3e-6 + 4.7e-6 * flag
+    return time, level, flag, current
+
+
+@pytest.mark.parametrize("hold_spike, least, most", [(1e-3, 1000, 2500), (2e-3, 1500, 2500), (3e-3, 1500, 3000)])
+def test_cli_window_counts_the_spike_in_both_holds(tmp_path, hold_spike, least, most):
+    path = write_table(tmp_path / "recover.txt", *spiked_record(hold_spike))
+    result = run_window(path, "--spike", 23e-3, 23.001e-3)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["hold_spike_us"] == pytest.approx(1e6 * hold_spike, abs=2)
+    assert values["hold_min_us"] == pytest.approx(least, abs=2)
+    assert values["hold_max_us"] == pytest.approx(most, abs=2)
+
+
+def test_cli_window_rejects_a_spike_that_never_trips(tmp_path):
+    path = write_table(tmp_path / "recover.txt", *spiked_record(1e-3))
+    result = run_window(path, "--spike", 21e-3, 21.001e-3)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
+def test_cli_window_rejects_a_spike_inside_an_earlier_hold(tmp_path):
+    # the low ramp's hold still runs at 23 ms, and the spike raises no flag of its own
+    time, level, flag, current = spiked_record(1e-3)
+    flag = np.where((time >= 23e-3), stretches(time, (16e-3, 25e-3)), flag)
+    path = write_table(tmp_path / "recover.txt", time, level, flag, 0.3e-6 + 4.7e-6 * flag)
+    result = run_window(path, "--spike", 23e-3, 23.001e-3)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
 def test_cli_window_rejects_missing_and_garbled(tmp_path):
     time, level, flag, current = detector_record()
     cases = {

@@ -24,83 +24,95 @@ on an analog test bus.
 
 ## Results
 
-All figures are from one run of `.ci/run` (`make -j2 check`) in a clean clone at commit 971d68e,
-in 27 minutes on 8 cores. The op-amp is
-simulated as its Magic extraction (capacitance only) in every channel bench, and the other blocks
-as schematics with estimated wire and bottom-plate loads. The corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with resistors and capacitors at their
-matching corners, and two crossings with the passives against the process: ff_hot_rc_high and
-ss_cold_rc_low. Each figure is the worst over the corners. CMRR is the worst of 30 fixed-seed
-mismatch samples at tt, ss_cold and ff_hot, and the margin is the figure's distance from its
-limit. Lower corners at tt and ss_cold lie below the 1 mHz start of the sweep.
-
-The feedback element and overload recovery changed after that run (issue 10), so rows that hang
-on the element read differently now: at ff_hot the lower corner is about 0.25 Hz (both modes, on
-1.98 and 1.62 V), the wide-band noise 4.06 uVrms and the mean shift under the 5 mV sine 3.3 mV
-(``signoff sim`` on the working tree of the commit that closes issue 10). The channel's own
-operating point, overload recovery and their open rows are in doc/design_review.rst (DR-20 to
-DR-25) and signoff/pending. The table below is that of commit 971d68e until a later CI run
-regenerates it.
+All figures are from one run of `.ci/run` (`make -j3 check typical`) in a clean clone at commit
+3d00b35 with an empty HOME, in 51.5 minutes on 8 cores. The op-amp is simulated as its Magic
+extraction (capacitance only) in every channel bench, and the other blocks as schematics with
+estimated wire and bottom-plate loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
+and ff_hot (1.98 V, 85 C), with resistors and capacitors at their matching corners, and two
+crossings with the passives against the process: ff_hot_rc_high and ss_cold_rc_low. Each figure
+is the worst over the corners. CMRR is the worst of 30 fixed-seed mismatch samples at tt, ss_cold
+and ff_hot, and the margin is the figure's distance from its limit.
 
 | Row | Specification limit | Figure | Worst at | Margin | Plan target |
 |---|---|---|---|---|---|
 | Whole channel gain, transient, tt | 39.5 to 40.5 dB | 39.97 dB | tt | 0.47 dB | 40 +/- 0.15 dB |
-| Whole channel gain, transient | 39.5 to 40.5 dB | 39.92 dB | ff_hot_rc_high | 0.42 dB | 40 +/- 0.15 dB |
+| Whole channel gain, transient | 39.5 to 40.5 dB | 39.93 dB | ff_hot_rc_high | 0.43 dB | 40 +/- 0.15 dB |
 | Midband gain, wide-band | 39.5 to 40.5 dB | 39.97 dB | ff_hot | 0.47 dB | 40 +/- 0.15 dB |
 | Midband gain, low-power | 39.5 to 40.5 dB | 39.93 dB | ff_hot_rc_high | 0.43 dB | 40 +/- 0.15 dB |
-| Lower corner, wide-band | at most 0.5 Hz | 0.0075 Hz | ff_hot | 0.49 Hz | 0.3 Hz at ff_hot |
-| Lower corner, low-power | at most 0.5 Hz | 0.0076 Hz | ff_hot | 0.49 Hz | 0.3 Hz at ff_hot |
+| Lower corner, wide-band | at most 0.5 Hz | 0.245 Hz | ff_hot | 0.255 Hz | 0.3 Hz at ff_hot |
+| Lower corner, low-power | at most 0.5 Hz | 0.245 Hz | ff_hot | 0.255 Hz | 0.3 Hz at ff_hot |
 | Upper corner, wide-band | at least 2 kHz | 2.56 kHz | ff_hot_rc_high | 0.56 kHz | 4 kHz |
 | Upper corner, low-power | at least 250 Hz | 855 Hz | ff_hot_rc_high | 605 Hz | 1 kHz |
-| Input noise, wide-band, 0.5 Hz to 2 kHz | at most 5 uVrms | 3.73 uVrms | ff_hot | 1.27 uVrms | 3.5 uVrms |
-| Input noise, low-power, 0.5 to 250 Hz | at most 5 uVrms | 3.27 uVrms | ff_hot | 1.73 uVrms | 3.5 uVrms |
+| Input noise, wide-band, 0.5 Hz to 2 kHz | at most 5 uVrms | 4.06 uVrms | ff_hot | 0.94 uVrms | 3.5 uVrms |
+| Input noise, low-power, 0.5 to 250 Hz | at most 5 uVrms | 3.64 uVrms | ff_hot | 1.36 uVrms | 3.5 uVrms |
 | Loop phase margin, wide-band | at least 55 deg | 89.9 deg | ss_cold_rc_low | 34.9 deg | 70 deg |
 | Loop phase margin, low-power | at least 55 deg | 90.0 deg | ss_cold_rc_low | 35.0 deg | 70 deg |
-| Margin difference between modes (stretch) | at most 5 deg | 0.31 deg | ff_hot_rc_high | 4.69 deg | |
-| CMRR at 50 Hz, wide-band | at least 60 dB | 71.5 dB | ss_cold | 11.5 dB | 70 dB |
-| CMRR at 50 Hz, low-power | at least 60 dB | 74.7 dB | ss_cold | 14.7 dB | 70 dB |
-| Test gain less electrode gain, wide-band | within 0.2 dB | 0.014 dB | ff_hot | 0.186 dB | 0.05 dB |
-| Test gain less electrode gain, low-power | within 0.2 dB | 0.026 dB | ff_hot | 0.174 dB | 0.05 dB |
-| Supply current at 1.8 V and 27 C, wide-band | at most 120 uA | 44.1 uA | ff process | 75.9 uA | 60 uA |
-| Supply current at 1.8 V and 27 C, low-power | at most 50 uA | 19.0 uA | ff process | 31.0 uA | 25 uA |
+| Margin difference between modes (stretch) | at most 5 deg | 0.30 deg | ff_hot_rc_high | 4.70 deg | |
+| CMRR at 50 Hz, wide-band | at least 60 dB | 73.7 dB | ss_cold | 13.7 dB | 70 dB |
+| CMRR at 50 Hz, low-power | at least 60 dB | 77.4 dB | ss_cold | 17.4 dB | 70 dB |
+| Test gain less electrode gain, wide-band | within 0.2 dB | 0.015 dB | ff_hot | 0.185 dB | 0.05 dB |
+| Test gain less electrode gain, low-power | within 0.2 dB | 0.021 dB | ff_hot | 0.179 dB | 0.05 dB |
+| Supply current at 1.8 V and 27 C, wide-band | at most 120 uA | 44.6 uA | ff process | 75.4 uA | 60 uA |
+| Supply current at 1.8 V and 27 C, low-power | at most 50 uA | 19.5 uA | ff process | 30.5 uA | 25 uA |
 | Op-amp phase margin alone, both feedback states (signoff/opamp.toml) | at least 55 deg | 61.3 deg | ss_cold_rc_low | 6.3 deg | |
-| Model midband gain less transistor gain, wide-band | within 0.2 dB | 0.0016 dB | ff_hot | 0.198 dB | |
-| Model midband gain less transistor gain, low-power | within 0.2 dB | 0.0023 dB | ff_hot | 0.198 dB | |
+| Model midband gain less transistor gain, wide-band | within 0.2 dB | 0.0024 dB | ff_hot | 0.198 dB | |
+| Model midband gain less transistor gain, low-power | within 0.2 dB | 0.0030 dB | ff_hot | 0.197 dB | |
 | Mode register bench, failed checks (RTL and synthesised netlist) | 0 | 0 | | | |
 | Mode register reset test, unknown outputs | 0 | 0 | | | |
 | Routed mode register, setup slack at slow and fast corners | at least 0 ns | 17.34 ns | slow | 17.34 ns | |
 | Routed mode register, hold slack at slow and fast corners | at least 0 ns | 0.113 ns | fast | 0.113 ns | |
 | Routed mode register, routing DRC and antenna violations | 0 | 0 | | | |
 
-The CMRR figures replace those of the first channel, whose bench read 6 dB high (doc/failures.rst).
+The lower corners, noise and CMRR moved from the first channel's with the feedback element of
+issue 10, which holds the channel's own operating point at the hot corners (doc/design_review.rst,
+DR-20).
 
-Rows of the project's own:
+Rows of the project's own (all of them, with least, typical and greatest values, are in the
+datasheet's table, doc/datasheet_table.rst):
 
 | Row | Limit | Figure | Worst at | Margin |
 |---|---|---|---|---|
-| Output offset from vdd/2 after the settle pulse, 30 samples at tt, ss_cold, ff_hot | at most 50 mV | 27.6 mV | ff_hot, low-power | 22.4 mV |
-| Output offset at the passive crossings | at most 50 mV | 13.7 mV | ff_hot_rc_high, low-power | 36.3 mV |
-| Lower corner at ff_hot on a 1.62 V supply | at most 0.5 Hz | 0.068 Hz | both modes | 0.43 Hz |
-| Residual gain with the inputs shorted | at most -30 dB | -34.5 dB | ss_cold_rc_low | 4.5 dB |
+| Output offset from vdd/2 after the settle pulse, 30 samples at tt, ss_cold, ff_hot | at most 50 mV | 34.7 mV | ff_hot, low-power | 15.3 mV |
+| Output offset at the passive crossings | at most 50 mV | 12.7 mV | ff_hot_rc_high, low-power | 37.3 mV |
+| Lower corner at ff_hot on a 1.62 V supply | at most 0.5 Hz | 0.254 Hz | wide-band | 0.246 Hz |
+| Residual gain with the inputs shorted | at most -30 dB | -34.6 dB | ss_cold | 4.6 dB |
 | Loop phase margin with the settle switches closed | at least 55 deg | 61.3 deg | ss_cold_rc_low | 6.3 deg |
 | Output offset with atb held at 0 V or vdd through 1 kOhm | at most 50 mV | 17.8 mV | ff_hot, low-power | 32.2 mV |
 | vcm shift with atb held at 0 V or vdd through 1 kOhm | at most 5 mV | 0.44 mV | ff_hot_rc_high | 4.56 mV |
-| THD, 5 mV-peak sine at 40 Hz, wide-band | at most 0.2% | 0.031% | ff_hot_rc_high | 0.169% |
-| THD, 5 mV-peak sine at 40 Hz, low-power | at most 0.2% | 0.197% | ff_hot_rc_high | 0.003% |
-| Output mean shift under that sine, wide-band | at most 10 mV | 0.11 mV | tt | 9.89 mV |
-| Output mean shift under that sine, low-power | at most 10 mV | 0.67 mV | ff_hot_rc_high | 9.33 mV |
-| Baseline 50 ms after a 5 mV, 2 ms pulse, input-referred | at most 20 uV | 1.15 uV | ff_hot | 18.9 uV |
+| THD, 5 mV-peak sine at 40 Hz, wide-band | at most 0.2% | 0.022% | ff_hot_rc_high | 0.178% |
+| THD, 5 mV-peak sine at 40 Hz, low-power | at most 0.2% | 0.182% | ff_hot_rc_high | 0.018% |
+| Output mean shift under that sine, wide-band | at most 10 mV | 3.31 mV | ff_hot | 6.69 mV |
+| Output mean shift under that sine, low-power | at most 10 mV | 3.56 mV | ff_hot | 6.44 mV |
+| Baseline 50 ms after a 5 mV, 2 ms pulse, input-referred | at most 20 uV | 1.22 uV | ff_hot | 18.8 uV |
 | Output peak of that pulse | at least 0.45 V | 0.499 V | ff_hot | 0.049 V |
-| CMRR with 100 mV peak of 50 Hz on both electrodes, wide-band, 4 samples | at least 60 dB | 81.7 dB | ss_cold | 21.7 dB |
-| The same, low-power, 4 samples | at least 60 dB | 84.5 dB | ff_hot | 24.5 dB |
+| CMRR with 100 mV peak of 50 Hz on both electrodes, wide-band, 4 samples | at least 60 dB | 75.3 dB | ss_cold | 15.3 dB |
+| The same, low-power, 4 samples | at least 60 dB | 79.4 dB | ss_cold | 19.4 dB |
 | The same at the passive crossings | at least 60 dB | 85.0 dB | ss_cold_rc_low | 25.0 dB |
 | Output-stage ratio against tail ratio between modes | at most 5% | 2.48% | ss_cold | 2.52% |
+| Own operating point, out from vdd/2, 30 samples at ff_hot and ff_hot_rc_high | at most 50 mV | 12.5 mV | ff_hot, low-power | 37.5 mV |
+| The same at tt and 60 C | at most 50 mV | 14.2 mV | low-power | 35.8 mV |
+| The same at tt and 27 or 37 C (open, signoff/pending) | at most 50 mV | 127 mV | 37 C, low-power | not met |
+| Recovery hold after out last left the window | 1 to 5 ms | 3.22 to 4.19 ms | ss_cold_rc_low, ff_hot_rc_high | 0.81 ms |
+| Recovery window edges from vcm, 1.62 V supply | 0.6 to 0.75 V | 0.656 V | ss_cold | 0.056 V |
+| Recovery block idle current | at most 1 uA | 0.52 uA | ff_hot | 0.48 uA |
+| Baseline 50 ms after a 700 mV, 2 ms pacemaker pulse, input-referred | at most 100 uV | 33.8 uV | ss_cold | 66.2 uV |
+| The same after 100 mV, 2 ms | at most 100 uV | 11.6 uV | ss_cold_rc_low | 88.4 uV |
+| The same after 2 mV, 0.1 ms | at most 20 uV | 1.30 uV | ff_hot | 18.7 uV |
+| The same after a clipping 20 mV, 2 ms pulse, both modes | at most 100 uV | 11.1 uV | ff_hot_rc_high, low-power | 88.9 uV |
+| Output shift 250 ms after a lasting 300 mV electrode step, both modes | at most 50 mV | 4.99 mV | ff_hot, low-power | 45.0 mV |
+| Times recovery fires during the 5 mV sine and the 5 mV pulse | 0 | 0 | | |
+
+At tt and 27 or 37 C ngspice finds no operating point in 12 of the 120 mismatch runs of the
+operating-point bench, and the figure of its transient fallback stands for them; the 108 runs
+that converge are within 12.1 mV. These two rows are the open items of signoff/pending
+(doc/failures.rst, "Operating point not solved at tt and 27 or 37 C").
 
 `signoff run signoff/opamp.toml` ends SIGNOFF PASS: Magic DRC, the kit's KLayout deck, netgen
 LVS and the extraction pass on the drawn core (39,707 um2, doc/opamp_layout.png), and opamp_pm
-holds at every corner in both modes. `signoff run signoff/biopreamp.toml` ends SIGNOFF PASS as
-well, with every locked row and every row of the project's own met and the three planted faults
-of that configuration caught. signoff/pending is empty.
+holds at every corner in both modes. `signoff run signoff/biopreamp.toml` ends SIGNOFF OPEN:
+every locked row and every row of the project's own is met except the two pending rows above,
+and the four planted faults of that configuration are caught. CI needs 51.5 minutes, against the
+25 asked for in issue 10 (doc/failures.rst, "CI time and make typical in CI").
 
 The model rows compare the Verilog-A model (model/biopreamp.va) with the transistor channel at
 each corner, from parameters that the model bench derives there. The mode register's figures come
