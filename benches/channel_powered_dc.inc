@@ -17,3 +17,10 @@ rref refsupply iref 100meg
 vhalf half 0 {vdd/2}
 
 .include channel_shared.inc
+
+* KLU
+* With the supplies at DC from the start KLU takes 9 s where Sparse takes 14 s for a supply run at
+* tt. Over tt, ss_cold and ff_hot, both modes, nominal and two mismatch samples, out_offset_mv moved
+* by at most 0.02 mV and idd_ua by at most 0.001 uA. The benches that ramp their supplies keep
+* Sparse: with KLU the inject deck took longer than 600 s for its first 2 ms, against 21 s.
+.option klu

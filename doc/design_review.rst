@@ -268,7 +268,7 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        window of 9/22 of vdd about vcm (0.66 V at 1.62 V), then opens them. The first timer's
        hold ended just after a 2 ms pulse's trailing edge at tt and ff_hot, while the electrodes
        still carried the input capacitors' charge (305 uV at tt in the CI run at 6eabe67). Its
-       rebuild (commit b6388ab) fills the hold node on a 1 us trip, copies its sink from like
+       rebuild (commit 89a74b5) fills the hold node on a 1 us trip, copies its sink from like
        units and uses a MOS hold capacitor, so the hold ends at least 1.2 ms after the trailing
        edge. Overload bench at the five corners in the CI run at 3d00b35: 700 mV pulse 33.8 uV,
        100 mV pulse 11.6 uV and 20 mV clip 11.1 uV at most.

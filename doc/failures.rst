@@ -322,7 +322,7 @@ isolator's junction: with 50 mV across it, it passes 0.09 fA at 27 C, 0.21 fA at
    at 12. Not kept.
 
 Rows dc_hold_room and dc_hold_room_converged stay in signoff/pending. The 120 s records of
-DR-23 show the same channel in time at 37 C. The rebuilt recovery timer (commit b6388ab) changed
+DR-23 show the same channel in time at 37 C. The rebuilt recovery timer (commit 89a74b5) changed
 which runs fail but not how many: in the CI run at 3d00b35 12 of the 120 runs fell back (up to
 127 mV) and the 108 others were within 12.1 mV. The nominal low-power case at 27 C, which
 converged before, now falls back too, and make typical prints it with op_converged 0. With the
@@ -381,7 +381,7 @@ when the switches open. At ss_cold the hold is 3.6 ms and ends 1.6 ms after the 
    the five corners on 1.62 and 1.98 V, and the overload bench reads 13.0 uV at tt, 31.7 at
    ss_cold, 28.8 at ss_cold_rc_low, 6.3 at ff_hot and 6.4 at ff_hot_rc_high after the 700 mV pulse
    (signoff sim of the recover, overload and step benches at the five corners on the circuit of
-   commit b6388ab). The row is met. The recover bench now also trips the block with a 1 us spike
+   commit 89a74b5). The row is met. The recover bench now also trips the block with a 1 us spike
    and counts its hold in both hold rows: on the first timer that hold read 2.2 ms at tt on
    1.62 V, against 2.7 ms after the bench's ramps, and on the rebuilt one 3.34 ms against 3.34.
 
@@ -433,6 +433,21 @@ step transients and a fault on step_lp.
 4. The monitor_wide_gate and recover_watches_vcm faults now fail one-corner rows (atb_vcm_hot at
    ff_hot, step_lp_tt at tt) that share their full rows' runs, so the fault check runs 4 and 1
    transients in place of 20 and 5: 158 s in place of 418 s.
+5. The supply bench, which starts with its supplies at DC, takes KLU in place of Sparse
+   (benches/channel_powered_dc.inc): a run at tt took 9 s against 14 s alone on a core, and its
+   nominal and two mismatch samples at tt, ss_cold and ff_hot in both modes took 248 against 362
+   processor-seconds. out_offset_mv moved by at most 0.02 mV and idd_ua by at most 0.001 uA. Kept.
+   The decks that ramp their supplies were tried with KLU too: the inject deck then took more than
+   600 s for its first 2 ms, against 21 s with Sparse, at 68 ms a timepoint against 20 ms and with
+   2,727 timepoints in its first 0.3 ms, so they keep Sparse.
+6. Most of the inject deck's time is its two register frames: 4,200 of its 5,481 accepted
+   timepoints at tt fall in the 2.8 us of the frames, where the register's nodes hold the step
+   near 0.7 ns at the local truncation error that reltol 1e-4 sets. A deck of the register alone
+   showed the same 2,029 timepoints in a frame. Raising trtol from 7 to 50 cut those to 611 and
+   the inject run at tt from 145 to 67 s, with gain_delta_db within 0.002 dB, but over the three
+   corners the inject frame at ff_hot no longer loaded (gain_delta_db -61.7 dB) and clip_lp at tt
+   read 108.5 uV against 3.3 uV. The truncation error of the femtoampere nodes is part of the
+   figures, so trtol stays at its default. Not kept.
 
 The clean-clone run at commit 3d00b35, with an empty HOME on 8 cores, took 51.5 minutes: the
 tests 8.4 minutes (254 passed), the channel's rows 2796 s, its faults 158 s and the op-amp's
