@@ -125,13 +125,13 @@ released.
 **Overload recovery.** The channel restores itself. When out leaves a window of 9/22 of vdd about
 vcm (0.66 V at 1.62 V, 0.81 V at 1.98 V), recover closes the settle switches at once and holds
 them for 3.2 to 4.2 ms after out last left the window, then opens them as after a settle pulse
-(recover bench at the five corners on 1.62 and 1.98 V, CI run at 3d00b35). A 5 mV signal never
+(recover bench at the five corners on 1.62 and 1.98 V, CI run at 9fce4a2). A 5 mV signal never
 trips it. While recover holds, out sits near vdd/2 and carries no signal, so the SoC sees a flat
 stretch of a few milliseconds after a pacemaker pulse, a clipping artefact or a re-seated
 electrode. A pulse of up to 2 ms trips recover at its leading edge, and the switches open at least
 1 ms after its trailing edge, once the electrodes have given back the input capacitors' charge.
 The baseline then returns within 34 uV input-referred of its level before a 700 mV, 2 ms pulse
-(overload bench at the five corners in the CI run at 3d00b35). A pulse longer than the hold trips
+(overload bench at the five corners in the CI run at 9fce4a2). A pulse longer than the hold trips
 recover again at its trailing edge, but one of 2.4 to 4.2 ms, longer than a pacemaker's, can end
 less than 1 ms before the switches open and leave a larger step. No register bit shows a recovery;
 the SoC can see it as out resting at vdd/2. The model has no recovery.

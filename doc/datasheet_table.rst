@@ -1,7 +1,7 @@
 ..
    Written by tools/datasheet_table.py; edit that script, not this file.
 
-Figures from one run of ``.ci/run`` (``make -j3 check typical``, which runs the tests, make typical and ``signoff run`` on each configuration) in a clean clone of commit 3d00b35 with an empty HOME.
+Figures from one run of ``.ci/run`` (``make -j3 check typical``, which runs the tests, make typical and ``signoff run`` on each configuration) in a clean clone of commit 9fce4a2 with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -198,14 +198,14 @@ Figures from one run of ``.ci/run`` (``make -j3 check typical``, which runs the 
      - routed block, OpenROAD at the slow and fast corners
    * - Output DC distance from vdd/2 after the settle pulse, with the logic idle, worst of 30 mismatch samples
      - at most 50 mV
-     - 0.005532
+     - 0.005759
      - 7.556
-     - 34.69
+     - 34.81
      - 3: ff_hot, ss_cold, tt
      - channel with the op-amp extracted, other blocks schematic
    * - Output DC distance from vdd/2 after the settle pulse, passive crossings
      - at most 50 mV
-     - 0.3035
+     - 0.3036
      - n/a
      - 12.74
      - 2: ff_hot_rc_high, ss_cold_rc_low

@@ -8,7 +8,7 @@ we made, the run or test that covers it and where it stands now. Figures of a he
 from ``signoff sim`` on the schematic before its fix, at the corner named. Those of the fixed
 design come from the run of ``.ci/run`` in a clean clone at commit 971d68e, with the op-amp
 extracted, unless a row names another run. The README's results now come from the CI run at
-3d00b35.
+9fce4a2.
 
 Findings
 --------
@@ -255,7 +255,7 @@ ran (doc/failures.rst, "CI time and make typical in CI").
      - critical
      - The element's gate comes from prbias, a five-element replica held at a reference
        junction's leakage, so the element tracks the junctions on p and n. dc_hold in the CI run
-       at 3d00b35: out within 12.5 mV of vdd/2 over 30 samples at ff_hot and ff_hot_rc_high in
+       at 9fce4a2: out within 12.5 mV of vdd/2 over 30 samples at ff_hot and ff_hot_rc_high in
        both modes, and 14.2 mV at tt and 60 C. At 27 and 37 C 12 of 120 mismatch runs find no
        operating point in ngspice; the other 108 are within 12.1 mV.
      - dc_hold bench, rows dc_hold_hot, dc_hold_tt, dc_hold_room and their _converged rows
@@ -270,7 +270,7 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        still carried the input capacitors' charge (305 uV at tt in the CI run at 6eabe67). Its
        rebuild (commit 89a74b5) fills the hold node on a 1 us trip, copies its sink from like
        units and uses a MOS hold capacitor, so the hold ends at least 1.2 ms after the trailing
-       edge. Overload bench at the five corners in the CI run at 3d00b35: 700 mV pulse 33.8 uV,
+       edge. Overload bench at the five corners in the CI run at 9fce4a2: 700 mV pulse 33.8 uV,
        100 mV pulse 11.6 uV and 20 mV clip 11.1 uV at most.
      - recover and overload benches, rows recover_*, pace_*, clip_*
      - met
@@ -296,7 +296,7 @@ ran (doc/failures.rst, "CI time and make typical in CI").
      - The review table's figures now name the CI run at 971d68e or a run on the working tree;
        DR-3, DR-4 and the second review's case 3 have their true status; the stale lower corner,
        Miller capacitance and noise figures of DR-1, DR-5, DR-7 and 2nd-2 were replaced. The
-       README's tables and the datasheet's table were written again from the CI run at 3d00b35.
+       README's tables and the datasheet's table were written again from the CI run at 9fce4a2.
      - this file, doc/failures.rst, doc/datasheet.rst, README.md
      - partly met: the older notes in doc/failures.rst were not all read again
    * - DR-25
@@ -309,7 +309,7 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        bench, and CI runs it.
      - tests/test_typical.py, .ci/run
      - met: make typical at 27b562f in a clean clone ended with exit 0, and so did the CI run
-       at 3d00b35, which runs it; the CI run at 6eabe67 had failed on it before the verdict was
+       at 9fce4a2, which runs it; the CI run at 6eabe67 had failed on it before the verdict was
        added
 
 Records outside CI

@@ -317,13 +317,15 @@ isolator's junction: with 50 mV across it, it passes 0.09 fA at 27 C, 0.21 fA at
 7. A DC sweep of temperature from 60 C down to 27 C, as a homotopy from a point that converges:
    ngspice solves each temperature afresh, and every point fell back.
 8. Nodesets at vdd/2 on every femtoampere node (p, n, both elements' inner nodes, prbias's
-   reference node) and on out, on the 120 runs of the CI run at 3d00b35: 9 of its 12 failing runs
+   reference node) and on out, on the 120 runs of dc_hold_room from a CI run of an earlier
+   session whose commit did not reach main (its work is in 89a74b5; the CI run at 9fce4a2 finds the
+   same 12 failing runs by mode and temperature and the same worst figure): 9 of its 12 failing runs
    then converged, within 6.6 mV, but 9 of its 108 converging runs fell back, so the count stayed
    at 12. Not kept.
 
 Rows dc_hold_room and dc_hold_room_converged stay in signoff/pending. The 120 s records of
 DR-23 show the same channel in time at 37 C. The rebuilt recovery timer (commit 89a74b5) changed
-which runs fail but not how many: in the CI run at 3d00b35 12 of the 120 runs fell back (up to
+which runs fail but not how many: in the CI run at 9fce4a2 12 of the 120 runs fell back (up to
 127 mV) and the 108 others were within 12.1 mV. The nominal low-power case at 27 C, which
 converged before, now falls back too, and make typical prints it with op_converged 0. With the
 timer's reference chain fed from pb instead, the same case converged, so the cause is again the
@@ -443,24 +445,44 @@ step transients and a fault on step_lp.
 6. Most of the inject deck's time is its two register frames: 4,200 of its 5,481 accepted
    timepoints at tt fall in the 2.8 us of the frames, where the register's nodes hold the step
    near 0.7 ns at the local truncation error that reltol 1e-4 sets. A deck of the register alone
-   showed the same 2,029 timepoints in a frame. Raising trtol from 7 to 50 cut those to 611 and
+   took about as many, 2,029, in one frame. Raising trtol from 7 to 50 cut those to 611 and
    the inject run at tt from 145 to 67 s, with gain_delta_db within 0.002 dB, but over the three
    corners the inject frame at ff_hot no longer loaded (gain_delta_db -61.7 dB) and clip_lp at tt
    read 108.5 uV against 3.3 uV. The truncation error of the femtoampere nodes is part of the
    figures, so trtol stays at its default. Not kept.
+7. chgtol, the floor under the charge that sets the truncation error of small nodes, from
+   1e-14 to 1e-13 C: the register alone took 539 timepoints in a frame against 2,029, and the
+   femtoampere nodes, whose charge is picocoulombs, should not feel it. Over the five corners
+   at nominal matching the frames no longer loaded at ff_hot and ff_hot_rc_high (inject's
+   gain_delta_db -58.8 to -67.0 dB, function's short_residual_db near 0 dB), and isolation's
+   out_offset_mv moved by up to 1.8 mV. The register's flops need that floor. Not kept.
+8. ``.option bypass=1``, which skips the evaluation of devices whose terminals have not moved:
+   the inject run at tt took 98 s against 112 s beside it, but electrode_step_mv read 10.17 mV
+   against 9.98 mV. Not kept.
 
-The clean-clone run at commit 3d00b35, with an empty HOME on 8 cores, took 51.5 minutes: the
-tests 8.4 minutes (254 passed), the channel's rows 2796 s, its faults 158 s and the op-amp's
-configuration about a minute, with make typical beside them (3970 processor-seconds). The
-channel's rows took 20,900 processor-seconds against 23,400 at 6eabe67: supply fell from 8,100
-to 5,300 and linearity from 1,660 to 800, while the overload rows took 2,900 against 1,760,
-which we have not looked into. Verdicts: SIGNOFF OPEN for the channel
-(66 of 68 row items; the open ones are the two rows in signoff/pending; 4 of 4 faults caught),
-SIGNOFF PASS for the op-amp, exit 0. The time is still twice the 25 minutes asked for. What is
-left is in the number of runs the rows ask for (180 mismatch transients for out_offset, 300
-operating points for dc_hold, 180 AC runs for the CMRR rows) at 15 to 40 s for each transient
-of the whole channel, most of it the power-up, the reset and the settle pulse with the
-register's 560 transistors, and no row is given fewer samples to save time.
+The clean-clone run at commit 9fce4a2, with an empty HOME on 8 cores, took 29.5 minutes
+(1,770 s) and ended with exit 0: the build 53 s, the tests 5.1 minutes (255 passed) beside the
+rest, the channel's rows 1,589 s, its faults 91 s and the op-amp's configuration 39 s, with
+make typical beside the rows until 1,463 s. No ../shared stood beside that clone, so its lock
+item was not compared. Verdicts: SIGNOFF OPEN for the channel (66 of 68 row items; the open ones
+are the two rows in signoff/pending; 4 of 4 faults caught), SIGNOFF PASS for the op-amp. The
+runs' own times, summed (each run's wall time, with up to 17 runs on the 8 cores), were 12,400 s
+for the channel's rows (supply 2,390, inject 1,900, overload 1,500, dc_hold 1,330, cm_range
+1,130, function 810, cmrr 750, isolation 720, step 670, linearity 600) and 2,850 s for make
+typical. An earlier session's clean-clone run, on a commit that did not reach main (its work is
+in 89a74b5), took 51.5 minutes, with 20,900 s summed over the channel's rows; supply's KLU
+(attempt 5) explains about 1,700 s of the 8,500 s between the two, and we have not found what
+explains the rest.
+
+The time is still 4.5 minutes over the 25 asked for. Until about 1,550 s every core is busy;
+the channel's last rows end at 1,639 s on fewer cores, and the faults and the op-amp's
+configuration leave most cores idle for the last 131 s. Running the two configurations side by
+side, or make typical at a lower priority so that it fills that tail, would save at most about a
+minute, since the work itself is about 13,000 core-seconds. The rest would have to come from the number of runs the rows
+ask for (180 mismatch transients for out_offset, 300 operating points for dc_hold, 180 AC runs
+for the CMRR rows), from make typical repeating every bench at tt, or from the register's frames,
+which attempts 6 and 7 show cannot be made cheaper without losing bits at ff_hot. No row is given
+fewer samples to save time.
 
 Simulation
 ----------

@@ -25,7 +25,7 @@ on an analog test bus.
 ## Results
 
 All figures are from one run of `.ci/run` (`make -j3 check typical`) in a clean clone at commit
-3d00b35 with an empty HOME, in 51.5 minutes on 8 cores. The op-amp is simulated as its Magic
+9fce4a2 with an empty HOME, in 29.5 minutes on 8 cores. The op-amp is simulated as its Magic
 extraction (capacitance only) in every channel bench, and the other blocks as schematics with
 estimated wire and bottom-plate loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
 and ff_hot (1.98 V, 85 C), with resistors and capacitors at their matching corners, and two
@@ -72,7 +72,7 @@ datasheet's table, doc/datasheet_table.rst):
 
 | Row | Limit | Figure | Worst at | Margin |
 |---|---|---|---|---|
-| Output offset from vdd/2 after the settle pulse, 30 samples at tt, ss_cold, ff_hot | at most 50 mV | 34.7 mV | ff_hot, low-power | 15.3 mV |
+| Output offset from vdd/2 after the settle pulse, 30 samples at tt, ss_cold, ff_hot | at most 50 mV | 34.8 mV | ff_hot, low-power | 15.2 mV |
 | Output offset at the passive crossings | at most 50 mV | 12.7 mV | ff_hot_rc_high, low-power | 37.3 mV |
 | Lower corner at ff_hot on a 1.62 V supply | at most 0.5 Hz | 0.254 Hz | wide-band | 0.246 Hz |
 | Residual gain with the inputs shorted | at most -30 dB | -34.6 dB | ss_cold | 4.6 dB |
@@ -111,7 +111,7 @@ that converge are within 12.1 mV. These two rows are the open items of signoff/p
 LVS and the extraction pass on the drawn core (39,707 um2, doc/opamp_layout.png), and opamp_pm
 holds at every corner in both modes. `signoff run signoff/biopreamp.toml` ends SIGNOFF OPEN:
 every locked row and every row of the project's own is met except the two pending rows above,
-and the four planted faults of that configuration are caught. CI needs 51.5 minutes, against the
+and the four planted faults of that configuration are caught. CI needs 29.5 minutes, against the
 25 asked for in issue 10 (doc/failures.rst, "CI time and make typical in CI").
 
 The model rows compare the Verilog-A model (model/biopreamp.va) with the transistor channel at
