@@ -298,7 +298,9 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        Miller capacitance and noise figures of DR-1, DR-5, DR-7 and 2nd-2 were replaced. The
        README's tables and the datasheet's table were written again from the CI run at 9fce4a2.
      - this file, doc/failures.rst, doc/datasheet.rst, README.md
-     - partly met: the older notes in doc/failures.rst were not all read again
+     - partly met: doc/failures.rst was read again in full, and a note that credited its
+       figures to a commit that does not give them now names its run; most notes name runs on
+       working trees before a named commit, which are not runs in main's history
    * - DR-25
      - ``make typical`` stopped after 25 s on opamp_loop's undefined mode and at the first
        failing bench.

@@ -382,10 +382,13 @@ when the switches open. At ss_cold the hold is 3.6 ms and ends 1.6 ms after the 
    corners had moved the hold 1.28 times. The recover bench reads holds of 3.23 to 4.18 ms over
    the five corners on 1.62 and 1.98 V, and the overload bench reads 13.0 uV at tt, 31.7 at
    ss_cold, 28.8 at ss_cold_rc_low, 6.3 at ff_hot and 6.4 at ff_hot_rc_high after the 700 mV pulse
-   (signoff sim of the recover, overload and step benches at the five corners on the circuit of
-   commit 89a74b5). The row is met. The recover bench now also trips the block with a 1 us spike
-   and counts its hold in both hold rows: on the first timer that hold read 2.2 ms at tt on
-   1.62 V, against 2.7 ms after the bench's ramps, and on the rebuilt one 3.34 ms against 3.34.
+   (signoff sim of the recover, overload and step benches at the five corners on the working tree
+   of the rebuild, in an earlier session whose commits did not reach main; its work is in
+   89a74b5). The CI run at 9fce4a2 reads 14.1 uV at tt, 33.8 at ss_cold, 28.5 at ss_cold_rc_low,
+   6.0 at ff_hot and 9.4 at ff_hot_rc_high. The row is met. The recover bench now also trips
+   the block with a 1 us spike and counts its hold in both hold rows: on the first timer that
+   hold read 2.2 ms at tt on 1.62 V, against 2.7 ms after the bench's ramps, and on the rebuilt
+   one 3.34 ms against 3.34.
 
 Model bench after the recovery block
 ------------------------------------
@@ -464,7 +467,10 @@ The clean-clone run at commit 9fce4a2, with an empty HOME on 8 cores, took 29.5 
 (1,770 s) and ended with exit 0: the build 53 s, the tests 5.1 minutes (255 passed) beside the
 rest, the channel's rows 1,589 s, its faults 91 s and the op-amp's configuration 39 s, with
 make typical beside the rows until 1,463 s. No ../shared stood beside that clone, so its lock
-item was not compared. Verdicts: SIGNOFF OPEN for the channel (66 of 68 row items; the open ones
+item was not compared. A second clean-clone run, at 6e09e85, whose change touches only documents,
+with ../shared beside it, passed the lock item of both configurations, gave the same value in
+every row of values.csv and took 32.0 minutes (1,919 s), the channel's rows 1,726 s: the time
+moves by about that much from run to run. Verdicts: SIGNOFF OPEN for the channel (66 of 68 row items; the open ones
 are the two rows in signoff/pending; 4 of 4 faults caught), SIGNOFF PASS for the op-amp. The
 runs' own times, summed (each run's wall time, with up to 17 runs on the 8 cores), were 12,400 s
 for the channel's rows (supply 2,390, inject 1,900, overload 1,500, dc_hold 1,330, cm_range
@@ -478,11 +484,11 @@ The time is still 4.5 minutes over the 25 asked for. Until about 1,550 s every c
 the channel's last rows end at 1,639 s on fewer cores, and the faults and the op-amp's
 configuration leave most cores idle for the last 131 s. Running the two configurations side by
 side, or make typical at a lower priority so that it fills that tail, would save at most about a
-minute, since the work itself is about 13,000 core-seconds. The rest would have to come from the number of runs the rows
-ask for (180 mismatch transients for out_offset, 300 operating points for dc_hold, 180 AC runs
-for the CMRR rows), from make typical repeating every bench at tt, or from the register's frames,
-which attempts 6 and 7 show cannot be made cheaper without losing bits at ff_hot. No row is given
-fewer samples to save time.
+minute, since the work itself is about 13,000 core-seconds. The rest would have to come from
+the number of runs the rows ask for (180 mismatch transients for out_offset, 300 operating points
+for dc_hold, 180 AC runs for the CMRR rows), from make typical repeating every bench at tt, or
+from the register's frames, which attempts 6 and 7 show cannot be made cheaper without losing
+bits at ff_hot. No row is given fewer samples to save time.
 
 Simulation
 ----------

@@ -111,8 +111,9 @@ that converge are within 12.1 mV. These two rows are the open items of signoff/p
 LVS and the extraction pass on the drawn core (39,707 um2, doc/opamp_layout.png), and opamp_pm
 holds at every corner in both modes. `signoff run signoff/biopreamp.toml` ends SIGNOFF OPEN:
 every locked row and every row of the project's own is met except the two pending rows above,
-and the four planted faults of that configuration are caught. CI needs 29.5 minutes, against the
-25 asked for in issue 10 (doc/failures.rst, "CI time and make typical in CI").
+and the four planted faults of that configuration are caught. CI needs 29.5 to 32 minutes
+(clean-clone runs at 9fce4a2 and 6e09e85), against the 25 asked for in issue 10
+(doc/failures.rst, "CI time and make typical in CI").
 
 The model rows compare the Verilog-A model (model/biopreamp.va) with the transistor channel at
 each corner, from parameters that the model bench derives there. The mode register's figures come
