@@ -108,7 +108,7 @@ from the schematic, from the channel with the op-amp's extraction, or from the m
 Every row is met except the two operating-point rows at tt and 27 or 37 C (dc_hold_room and its
 convergence row). There ngspice finds no operating point in 12 of the 120 mismatch runs, and the
 figure of its transient fallback (up to 127 mV) stands for them; the 108 runs that converge hold
-out within 12.1 mV of vdd/2, as the 120 s transient records do at 37 C.
+out within 12.1 mV of vdd/2, and in the 120 s transient records at 37 C out stays within 18.5 mV.
 
 .. include:: datasheet_table.rst
 

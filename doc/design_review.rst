@@ -369,11 +369,11 @@ repeated on main. The diode-side cascode xmp1 is printed apart and counts in no 
 
 Long operating-point records (DR-23): the whole channel powered up, settle pulse from rst_n,
 electrodes through 10 kOhm to vdd/2, logic idle, then 120 s of transient; out's distance from
-vdd/2 in mV, worst of 10 fixed-seed mismatch samples (``signoff sim signoff/records/records.toml
-hold_long``, on the working tree of the commit that closes issue 10). At ff_hot and tt the runs
-came from one command with both corners, which ran tt at 27 C instead of the rows' 37 C, so tt at
-37 C was run apart with ``--at temp=37``; ``make records`` now runs the two corners apart. Every
-sample stays within 50 mV.
+vdd/2 in mV, worst of 10 fixed-seed mismatch samples, from the two hold_long commands of ``make
+records`` and the same command at tt with ``--at temp=27``, run at commit fa39795 (``signoff sim
+signoff/records/records.toml hold_long --corner ff_hot --at temp=85``, and ``--corner tt --at
+temp=37`` and ``--at temp=27``, each with ``--at mode=1,0``). Every one of the 60 samples stays
+within 50 mV.
 
 .. list-table::
    :header-rows: 1
@@ -385,44 +385,46 @@ sample stays within 50 mV.
      - 60 s
      - 120 s
    * - ff_hot, wide-band
-     - 13.2
-     - 12.7
-     - 12.5
-     - 12.5
-     - 12.5
-   * - ff_hot, low-power
-     - 11.0
-     - 13.1
-     - 12.7
-     - 12.7
-     - 12.7
-   * - tt at 37 C, wide-band
-     - 18.3
-     - 18.1
-     - 16.2
-     - 14.0
-     - 10.7
-   * - tt at 37 C, low-power
-     - 21.7
-     - 20.6
-     - 16.7
-     - 12.1
-     - 9.7
-   * - tt at 27 C, wide-band
-     - 17.5
-     - 18.6
-     - 19.7
-     - 20.7
-     - 22.8
-   * - tt at 27 C, low-power
-     - 20.4
-     - 20.6
-     - 19.4
-     - 17.8
      - 15.1
+     - 15.4
+     - 15.4
+     - 15.4
+     - 15.4
+   * - ff_hot, low-power
+     - 16.8
+     - 15.5
+     - 15.6
+     - 15.6
+     - 15.6
+   * - tt at 37 C, wide-band
+     - 15.5
+     - 15.6
+     - 14.8
+     - 13.8
+     - 12.9
+   * - tt at 37 C, low-power
+     - 16.2
+     - 16.5
+     - 16.0
+     - 15.3
+     - 18.5
+   * - tt at 27 C, wide-band
+     - 15.2
+     - 16.5
+     - 18.2
+     - 20.5
+     - 23.5
+   * - tt at 27 C, low-power
+     - 15.9
+     - 16.9
+     - 17.9
+     - 19.0
+     - 21.0
 
-At tt out still moves after 120 s, because the elements there pass femtoamperes: at 27 C the
-wide-band worst is still rising, so the record does not show where it ends.
+At tt out still moves after 120 s, because the elements there pass femtoamperes: at 27 C the worst
+of each mode is still rising, and at 37 C in low-power mode the worst rose again between 60 and
+120 s, so the records do not show where those end. At ff_hot the worst of each mode moves by less
+than 0.2 mV from 10 to 120 s.
 
 Mismatch records, worst of the fixed-seed samples (``make records`` and the same commands run
 apart, with the op-amp extracted). The injection run was cut short by the end of the session.
