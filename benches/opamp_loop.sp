@@ -51,7 +51,7 @@ cwn n vss 50f
 
 xprn n out vfb vcm vdd pseudores
 xprp p vcm vfb vcm vdd pseudores
-xprbias vcm vfb vbr vdd vss prbias
+xprbias vcm vfb vbr vss vdd vss prbias
 xsetn n out settle vcm vdd vss tsettle
 xsetp p vcm settle vcm vdd vss tsettle
 

@@ -15,7 +15,7 @@ xmb x vdd b b sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.122 ad=0.122 ps=1.0 pd
 cwx x well 0.5f
 .ends
 
-.subckt prbias vcm gate vbr vdd vss
+.subckt prbias vcm gate vbr start vdd vss
 * REFERENCE JUNCTION
 * two diffusions in a well on vdd, reverse-biased, with 4.2 um of field edge between them
 xjr ref vdd ref vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 as=0.122 ad=0.122 ps=2.52 pd=2.52
@@ -39,4 +39,19 @@ xo2 gate ref tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.5
 xot tail vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xo3 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xo4 gate o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* START-UP
+* ref charges only on junction leakage, so from power-up it sits near ground with the gate at vdd.
+* While start is high a T-switch ties ref to the gate, and the amplifier as a follower puts both
+* near vcm within microseconds. The replica is then stronger than the junction, and the loop closes
+* from that side after release. A switch from ref to vcm alone left the gate above its operating
+* value, where the amplifier's offset put it, and from there the loop recovers on leakage alone.
+* xs1 sits in the vcm well with its minimum diffusion on ref, and xs3 holds mid on vcm while off,
+* so xs1's junctions stay near zero bias; the replica loses 2.4% of its current at ff_hot.
+xsi1 startb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xsi2 startb start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs1 ref startb mid vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs2p mid startb gate vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs2n mid start gate vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xs3 mid start vcm vcm sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends

@@ -56,7 +56,7 @@ rswing_low swing_out_l half 22k
 xbias_element iref_element on off vbp_e vbn_e vcn_e vcp_e vabp_e vabn_e vcm_e vwh_e vwl_e vbr_e vdd 0 bias
 velement element_a vcm_e dc 0 ac 1
 vreturn vcm_e element_b dc 0
-xprbias_element vcm_e vfb_e vbr_e vdd 0 prbias
+xprbias_element vcm_e vfb_e vbr_e 0 vdd 0 prbias
 xpr element_a element_b vfb_e vcm_e vdd pseudores
 xset element_a element_b off vcm_e vdd 0 tsettle
 vclosed closed_a vcm_e dc 0 ac 1
