@@ -1068,8 +1068,9 @@ def _window_edges(args):
     for side, (start, stop) in (("high", args.high), ("low", args.low)):
         figures.append((f"window_{side}_v", level_at_rise(time, level, flag, start, stop)))
         holds.append((side, 1e6 * hold_time(time, flag, stop)))
-    if args.spike:
-        holds.append(("spike", 1e6 * spike_hold(time, flag, *args.spike)))
+    for index, (start, stop) in enumerate(args.spike or []):
+        side = "spike" if index == 0 else f"spike{index + 1}"
+        holds.append((side, 1e6 * spike_hold(time, flag, start, stop)))
     figures += [(f"hold_{side}_us", value) for side, value in holds]
     figures += [("hold_min_us", min(value for _, value in holds)),
                 ("hold_max_us", max(value for _, value in holds)),
@@ -1222,8 +1223,9 @@ def _parser():
                         help="ramp of out below vcm, in s; out returns to vcm at STOP")
     window.add_argument("--idle", nargs=2, type=float, required=True, metavar=("START", "STOP"),
                         help="window of the idle current, in s")
-    window.add_argument("--spike", nargs=2, type=float, metavar=("START", "STOP"),
-                        help="brief excursion of out past an edge, in s; its hold counts from STOP")
+    window.add_argument("--spike", nargs=2, type=float, action="append", metavar=("START", "STOP"),
+                        help="brief excursion of out past an edge, in s; its hold counts from STOP; "
+                        "may be given again, and the later ones are named spike2, spike3 and so on")
     window.set_defaults(run=_window_edges)
 
     recovery = kinds.add_parser("recovery", help="shift of out after an overload, taken after recover lets go")

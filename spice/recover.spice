@@ -1,4 +1,4 @@
-.subckt recover out settle_in vwh vwl vbr settle vdd vss
+.subckt recover out settle_in vwh vwl vbr mode trip settle vdd vss
 * BIAS
 * vbr is the gate of the 1 uA reference mirror in the bias block, so every current here follows
 * iref. Each NMOS unit carries about 60 nA, and so does each PMOS unit on pb.
@@ -10,6 +10,9 @@ xbp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 p
 xbp1a taill pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbp1b taill pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbp2 triplo pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbn4 rstail vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbn5 edtail vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
+xbp3 edhead pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * TIMER REFERENCE
 * Sixteen units of the reference mirror's own 4/4 um device in series carry 1/16 of iref, and the
@@ -57,26 +60,41 @@ xl3 pl pl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd
 xl4 triplo pl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xl5 ql ql vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* EDGE INVERTERS
-* minimum gates: triphi and triplo swing rail to rail, so they draw no current at rest
-xeh1 trbh triphi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xeh2 trbh triphi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xel1 trbl triplo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xel2 trbl triplo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+* MODE EDGE
+* A change of the mode pin trips the latch as an overload does, so the channel settles at the new
+* bias. modedb follows mode inverted through a starved inverter, 1 to 2 us late, and the XNOR is
+* high while the two agree.
+xe1 modedb mode edhead vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xe2 modedb mode edtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcedge vss modedb vss vss sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xe3 mode modedb vss vss vdd vdd edge sky130_fd_sc_hd__xnor2_1
+
+* TRIP LATCH
+* Any trip sets the latch, and the latch holds the pull-up on until fire has been high for about
+* 3 us, so the hold capacitor fills to vdd however short the trip. A trip in the channel lasts
+* about 1 us, until settle pulls out back, and pull-ups driven by the trip itself filled hold only
+* partway on a marginal crossing. Set wins over reset, so a trip that outlasts the fill keeps hold
+* full until it ends. trip takes further sources; tie it to vss when unused.
+xt1 triphi triplo edge trip vss vss vdd vdd set sky130_fd_sc_hd__or4_1
+xt2 latched rstb set vss vss vdd vdd fillb sky130_fd_sc_hd__a21oi_1
+xt3 fillb vss vss vdd vdd latched sky130_fd_sc_hd__inv_1
+
+* RESET DELAY
+* rstb falls on 60 nA into xcrst once fire rises, and rises at once when fire falls
+xr1 rstb fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xr2 rstb fire rstail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcrst vss rstb vss vss sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * HOLD
-* hold rests at vss. Either edge fills the hold capacitor through xd1 or xd2, and the sink then
-* empties it at 1.9 nA (62.5 nA over 33), so fire stays high for 3.2 to 4.2 ms after the last trip.
-* A 2 ms pacemaker pulse trips only at its leading edge, and the hold must outlast its trailing
-* edge by twice the electrodes' 0.47 ms. xd1 and xd2 are wide because a trip lasts only until
-* settle pulls out back, about 1 us: at 1 um wide they filled hold to 1.43 V of 1.8 and cut the
-* hold by more than a quarter. They are 1 um long because at 0.15 um their leakage when off outweighs the
-* sink at ff_hot. Once hold is below the threshold the long xk1 pins it to vss, so the slow ramp
-* crosses the threshold only once. Every node here that rests high is an inverter output: a
-* stretcher resting high on nanoamperes is pulled low by the solver's gmin stepping and flips the
-* settle switches on the way, so the channel's operating point does not converge.
-xd1 hold trbh vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xd2 hold trbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* hold rests at vss. The latch fills the hold capacitor through xd1, and the sink then empties it
+* at 1.9 nA (62.5 nA over 33), so fire stays high for 3.2 to 4.2 ms after the last trip. A 2 ms
+* pacemaker pulse trips only at its leading edge, and the hold must outlast its trailing edge by
+* twice the electrodes' 0.47 ms. xd1 is 1 um long because at 0.15 um its leakage when off
+* outweighs the sink at ff_hot. Once hold is below the threshold the long xk1 pins it to vss, so
+* the slow ramp crosses the threshold only once. Every node here that rests high is a gate
+* output: a stretcher resting high on nanoamperes is pulled low by the solver's gmin stepping and
+* flips the settle switches on the way, so the channel's operating point does not converge.
+xd1 hold fillb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xs1 hold sg s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xs2 s1 sg s2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xs3 s2 sg s3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42

@@ -936,6 +936,42 @@ def test_cli_window_counts_the_spike_in_both_holds(tmp_path, hold_spike, least, 
     assert values["hold_max_us"] == pytest.approx(most, abs=2)
 
 
+def two_spike_record(hold_high, hold_low):
+    # the detector record, run on to 34 ms with 1 us spikes past the upper edge at 23 ms and past
+    # the lower edge at 28.5 ms
+    time, level, flag, current = detector_record()
+    time = np.round(np.arange(0, 34e-3 + 5e-7, 1e-6), 9)
+    padding = np.zeros(len(time) - len(level))
+    level = np.concatenate([level, padding])
+    level = np.where((time >= 23e-3) & (time < 23.001e-3), 0.828, level)
+    level = np.where((time >= 28.5e-3) & (time < 28.501e-3), -0.828, level)
+    flag = np.maximum(np.concatenate([flag, padding]),
+                      stretches(time, (23.003e-3, 23.001e-3 + hold_high), (28.503e-3, 28.501e-3 + hold_low)))
+    current = 0.3e-6 + 4.7e-6 * flag
+    return time, level, flag, current
+
+
+@pytest.mark.parametrize("hold_high, hold_low, least, most",
+                         [(3e-3, 0.8e-3, 800, 3000), (1.8e-3, 4e-3, 1500, 4000)])
+def test_cli_window_counts_both_spikes(tmp_path, hold_high, hold_low, least, most):
+    path = write_table(tmp_path / "recover.txt", *two_spike_record(hold_high, hold_low))
+    result = run_window(path, "--spike", 23e-3, 23.001e-3, "--spike", 28.5e-3, 28.501e-3)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["hold_spike_us"] == pytest.approx(1e6 * hold_high, abs=2)
+    assert values["hold_spike2_us"] == pytest.approx(1e6 * hold_low, abs=2)
+    assert values["hold_min_us"] == pytest.approx(least, abs=2)
+    assert values["hold_max_us"] == pytest.approx(most, abs=2)
+
+
+def test_cli_window_rejects_a_second_spike_that_never_trips(tmp_path):
+    path = write_table(tmp_path / "recover.txt", *two_spike_record(3e-3, 2e-3))
+    result = run_window(path, "--spike", 23e-3, 23.001e-3, "--spike", 31e-3, 31.001e-3)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "error" in result.stderr
+
+
 def test_cli_window_rejects_a_spike_that_never_trips(tmp_path):
     path = write_table(tmp_path / "recover.txt", *spiked_record(1e-3))
     result = run_window(path, "--spike", 21e-3, 21.001e-3)
