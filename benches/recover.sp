@@ -40,7 +40,7 @@ xrecover out settle_in vwh vwl vbr mode 0 settle vrec 0 recover
 .option method=gear
 
 * MEASUREMENTS
-* idle current over 6 to 8 ms, after the power-up hold has ended
+* idle current over 6 to 8 ms, with out inside the window
 .save v(out) v(vcm) v(settle) i(vrec)
 .csparam supply = {vdd}
 .control

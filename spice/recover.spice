@@ -75,9 +75,13 @@ xe3 mode modedb vss vss vdd vdd edge sky130_fd_sc_hd__xnor2_1
 * about 1 us, until settle pulls out back, and pull-ups driven by the trip itself filled hold only
 * partway on a marginal crossing. Set wins over reset, so a trip that outlasts the fill keeps hold
 * full until it ends. trip takes further sources; tie it to vss when unused.
+* settle_in holds the latch reset, because the mode edge and the latch's own power-up state set
+* it at power-up, and the hold of 2.8 ms that followed outlasted the SoC's rst_n pulse.
 xt1 triphi triplo edge trip vss vss vdd vdd set sky130_fd_sc_hd__or4_1
-xt2 latched rstb set vss vss vdd vdd fillb sky130_fd_sc_hd__a21oi_1
-xt3 fillb vss vss vdd vdd latched sky130_fd_sc_hd__inv_1
+xt2 settle_in set vss vss vdd vdd setq sky130_fd_sc_hd__and2b_1
+xt3 settle_in rstb vss vss vdd vdd rstqb sky130_fd_sc_hd__and2b_1
+xt4 latched rstqb setq vss vss vdd vdd fillb sky130_fd_sc_hd__a21oi_1
+xt5 fillb vss vss vdd vdd latched sky130_fd_sc_hd__inv_1
 
 * RESET DELAY
 * rstb falls on 60 nA into xcrst once fire rises, and rises at once when fire falls
