@@ -4,9 +4,10 @@ Whole channel with its mode register, transient gain in both modes and with the 
 .include channel_powered.inc
 
 * LOGIC INPUTS
-* wide-band until 57.5 ms, low-power after a settle pulse of 200 us, inputs shorted from 120 ms
+* Wide-band until 57.5 ms, then low-power, inputs shorted from 120 ms. No rst_n pulse follows the
+* mode change: the mode edge starts recover's hold, which settles the channel at the new bias.
 vmodesrc modesrc 0 pwl(0 0 20u {vdd} 57.5m {vdd} 57.500001m 0)
-vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd} 57.501m {vdd} 57.501001m 0 57.701m 0 57.701001m {vdd})
+vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
 xshort clksrc 0 datasrc 0 frame start=120m settle=0 mode1=1 mode0=0
 
 * ELECTRODES
@@ -24,10 +25,22 @@ cen en inn 47n
 * so the fit of one against the other is the shorted gain less the low-power gain.
 * The 50 us step limit, 500 steps a period at 40 Hz, moved no figure by more than 0.1 dB
 * against 20 us at tt.
-.save v(ep) v(en) v(out)
+* The output offset after the mode change is the mean of out less vdd/2 over the 40 Hz period
+* centred 50 ms after it, preset far out of range and checked after its meas.
+.save v(ep) v(en) v(out) v(half)
 .control
 set wr_singlescale
 tran 10u 195m 0 50u
+let out_mean = 1e9
+meas tran out_mean avg v(out) from=95m to=120m
+let half_mean = 1e9
+meas tran half_mean avg v(half) from=95m to=120m
+if abs(out_mean) + abs(half_mean) > 1e8
+  echo "error: the output mean after the mode change was not measured"
+else
+  let mode_offset_mv = 1e3*abs(out_mean - half_mean)
+  print mode_offset_mv
+end
 linearize v(ep) v(en) v(out)
 set grid = $curplot
 wrdata function.txt v(ep)-v(en) v(out)
