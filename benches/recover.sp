@@ -14,7 +14,7 @@ vhalf half 0 pwl(0 0 20u {vdd/2})
 
 * CONTROL PINS
 * settle_in high for the first 220 us, as rst_n holds it in the channel
-* mode changes once at 34 ms, which trips the latch as a spike does
+* mode changes once at 34 ms, which trips recover as a spike does
 vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd} 34m {mode*vdd} 34.00001m {(1-mode)*vdd})
 xmode1 modesrc 0 0 logic logic modeb sky130_fd_sc_hd__inv_1
 xmode2 modeb 0 0 logic logic mode sky130_fd_sc_hd__inv_1

@@ -10,9 +10,9 @@ xbp0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 p
 xbp1a taill pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbp1b taill pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xbp2 triplo pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xbn4 rstail vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbn5 edtail vbr vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 as=0.145 ad=0.145 ps=1.58 pd=1.58
 xbp3 edhead pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xbp4 sthead pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * TIMER REFERENCE
 * Sixteen units of the reference mirror's own 4/4 um device in series carry 1/16 of iref, and the
@@ -61,7 +61,7 @@ xl4 triplo pl vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.5
 xl5 ql ql vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * MODE EDGE
-* A change of the mode pin trips the latch as an overload does, so the channel settles at the new
+* A change of the mode pin trips recover as an overload does, so the channel settles at the new
 * bias. modedb follows mode inverted through a starved inverter, 1 to 2 us late, and the XNOR is
 * high while the two agree.
 xe1 modedb mode edhead vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -69,35 +69,33 @@ xe2 modedb mode edtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 
 xcedge vss modedb vss vss sky130_fd_pr__pfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xe3 mode modedb vss vss vdd vdd edge sky130_fd_sc_hd__xnor2_1
 
-* TRIP LATCH
-* Any trip sets the latch, and the latch holds the pull-up on until fire has been high for about
-* 3 us, so the hold capacitor fills to vdd however short the trip. A trip in the channel lasts
-* about 1 us, until settle pulls out back, and pull-ups driven by the trip itself filled hold only
-* partway on a marginal crossing. Set wins over reset, so a trip that outlasts the fill keeps hold
-* full until it ends. trip takes further sources; tie it to vss when unused.
-* settle_in holds the latch reset, because the mode edge and the latch's own power-up state set
-* it at power-up, and the hold of 2.8 ms that followed outlasted the SoC's rst_n pulse.
+* TRIP STRETCHER
+* Any trip holds the pull-up on for its own length and about 4 us more, so the hold capacitor
+* fills to vdd however short the trip. A trip in the channel lasts about 1 us, until settle pulls
+* out back, and pull-ups driven by the trip alone filled hold only partway on a marginal crossing.
+* stretchb falls at once and rises on 60 nA into xcstretch. trip takes further sources; tie it to
+* vss when unused.
+* A cross-coupled latch here flipped by itself on the solver's 10 us steps at ss_cold, since
+* either state solves a step that long, and the channel then fired after every release.
+* settle_in blocks every trip, because the mode edge at power-up started a 2.8 ms hold that
+* outlasted the SoC's rst_n pulse.
 xt1 triphi triplo edge trip vss vss vdd vdd set sky130_fd_sc_hd__or4_1
 xt2 settle_in set vss vss vdd vdd setq sky130_fd_sc_hd__and2b_1
-xt3 settle_in rstb vss vss vdd vdd rstqb sky130_fd_sc_hd__and2b_1
-xt4 latched rstqb setq vss vss vdd vdd fillb sky130_fd_sc_hd__a21oi_1
-xt5 fillb vss vss vdd vdd latched sky130_fd_sc_hd__inv_1
-
-* RESET DELAY
-* rstb falls on 60 nA into xcrst once fire rises, and rises at once when fire falls
-xr1 rstb fire vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xr2 rstb fire rstail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xcrst vss rstb vss vss sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xt3 stretchb setq sthead vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xt4 stretchb setq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xcstretch vss stretchb vss vss sky130_fd_pr__pfet_01v8 w=6 l=6 as=1.74 ad=1.74 ps=12.58 pd=12.58
+xt5 stretchb vss vss vdd vdd fillb sky130_fd_sc_hd__buf_1
 
 * HOLD
-* hold rests at vss. The latch fills the hold capacitor through xd1, and the sink then empties it
+* hold rests at vss. The stretcher fills the hold capacitor through xd1, and the sink then empties it
 * at 1.9 nA (62.5 nA over 33), so fire stays high for 3.2 to 4.2 ms after the last trip. A 2 ms
 * pacemaker pulse trips only at its leading edge, and the hold must outlast its trailing edge by
 * twice the electrodes' 0.47 ms. xd1 is 1 um long because at 0.15 um its leakage when off
 * outweighs the sink at ff_hot. Once hold is below the threshold the long xk1 pins it to vss, so
-* the slow ramp crosses the threshold only once. Every node here that rests high is a gate
-* output: a stretcher resting high on nanoamperes is pulled low by the solver's gmin stepping and
-* flips the settle switches on the way, so the channel's operating point does not converge.
+* the slow ramp crosses the threshold only once. Every node that rests high is a gate output: a
+* stretcher resting high on nanoamperes is pulled low by the solver's gmin stepping and flips the
+* settle switches on the way, so the channel's operating point does not converge. stretchb and
+* modedb rest high on 60 nA, ahead of hold, which the operating-point benches hold at vss.
 xd1 hold fillb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xs1 hold sg s1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xs2 s1 sg s2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
