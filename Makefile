@@ -11,7 +11,7 @@ export PDK_ROOT
 # modes that its configuration's rows set. The rows of cmrr all take mismatch samples, and those of
 # dc_hold sit at other corners or temperatures, so these two get both modes from --at instead.
 TYPICAL_CHANNEL    = ac noise loop bias cm_range function inject supply isolation linearity pulse recover \
-                     overload step model logic_sim logic_flow
+                     overload step startup model logic_sim logic_flow
 TYPICAL_BOTH_MODES = cmrr dc_hold
 TYPICAL_OPAMP      = opamp_loop
 TYPICAL_CORES     ?= $(shell nproc)
