@@ -32,13 +32,16 @@ Blocks
      - An lvt element in a well on vcm, its gate from prbias, and an off isolator on the b side
        in a well of its own tied to b, whose junction is the element's other half. prbias holds
        a five-element replica at the leakage of a reference junction, so the element tracks
-       the junctions on p and n over temperature and process.
+       the junctions on p and n over temperature and process. While the register's settle is
+       asserted, a T-switch makes prbias's amplifier a follower that puts its reference node
+       on vcm, so the loop starts within microseconds.
    * - overload recovery
      - spice/recover.spice
-     - Two comparators against vwh and vwl, 9/22 of vdd either side of vcm, fill a MOS hold
-       capacitor of about 6 pF that a 1.9 nA sink, copied from iref through like units, empties.
-       settle_all, the OR of the register's settle and the timer, closes the settle switches for
-       3.2 to 4.2 ms after out last left the window.
+     - Two comparators against vwh and vwl, 9/22 of vdd either side of vcm, and an edge
+       detector on the mode pin trip a stretcher that fills a MOS hold capacitor of about 6 pF
+       to vdd however short the trip, and a 1.9 nA sink, copied from iref through like units,
+       empties it. settle_all, the OR of the register's settle and the timer, closes the settle
+       switches for 3.2 to 4.2 ms after out last left the window or the mode pin changed.
    * - settle switch
      - spice/tsettle.spice
      - T-switch: lvt PMOS on the a side in a well on vcm, a rail-bodied transmission gate on
@@ -68,8 +71,19 @@ rst_n must stay low, or a frame must keep the settle bit set, for at least 200 u
 supply, iref, the mode pin and the electrode potentials are stable. The settle switches then
 join n to out and p to vcm, so the op-amp comes to its offset. Without the pulse, a few
 millivolts between p and n reach out a hundred times larger and the pseudo-resistors need hours
-to restore them at ss_cold. The SoC pulses rst_n after power-up and after each change of the
-mode pin.
+to restore them at ss_cold. The SoC pulses rst_n after power-up and after each step of the
+supply. A change of the mode pin starts recover's hold, which settles the channel at the new
+bias without the pulse.
+
+The rst_n pulse also starts prbias. Its reference node is charged only by junction leakage, so
+without the pulse it stays far below vcm after power-up, or behind vcm after an upward supply
+step, and the feedback element stays off for minutes at room temperature. 1 ms after the release
+the node is within 5 mV of vcm at every corner. The element's gate then sits on the side where
+the element conducts more than at its operating point, about 120 mV below it at tt, and reaches
+it within 3 mV in 1 ms at ff_hot and within 25 mV after 20 ms at tt. At ss_cold the gate
+starts about 45 mV above its operating point, which there is set by the simulator's gmin.
+recover's holds do not restart prbias, whose operating point depends on neither the mode nor an
+overload.
 
 While settle is asserted the bias block runs the low-power currents whatever the mode pin says.
 The settle loop has unity feedback through the switch resistance and the 30 pF at n, and only
