@@ -1,8 +1,8 @@
 .subckt tsettle a b en vcm vdd vss
 * CONTROL
 * The switches close at once but open 17 to 55 us after en falls. Settle forces the low-power
-* currents in the bias block, so the op-amp must reach its wide-band bias with the loop still
-* closed, or out takes about 101 times the shift of its offset. The slow edge is a stack of long
+* currents in the channel's distributor, so the op-amp must reach its wide-band bias with the loop
+* still closed, or out takes about 101 times the shift of its offset. The slow edge is a stack of long
 * lvt devices on vcm discharging xcdelay, and two inverters square it up for the switches.
 xd1 enx en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xd2 enx en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
