@@ -23,10 +23,15 @@ Blocks
        extracted in the channel.
    * - bias
      - spice/bias.spice
-     - Wide-swing cascode mirror of iref, three 0.5 uA units a branch. The mode pin opens two
-       units of each scaled branch, and the folded-branch and class-AB references follow the
-       tail's ratio through cascodes that copy the tail's drain voltage. vcm and recover's
-       window edges vwh and vwl come from one string of 22 poly resistors.
+     - Wide-swing cascode mirror of iref, three 0.5 uA units a branch, and the lines that do not
+       follow the mode pin (vcp and the fixed branch vpf). vcm and recover's window edges vwh and
+       vwl come from one string of 22 poly resistors. Two channels will share it.
+   * - distributor
+     - spice/distributor.spice
+     - The channel's own copy of the scaled branches and of the references that follow them
+       (vbp, vbn, vcn, vabp, vabn). The mode pin opens two units of each scaled branch, and
+       settle_all forces the low-power units. The folded-branch and class-AB references follow
+       the tail's ratio through cascodes that copy the tail's drain voltage.
    * - pseudo-resistor
      - spice/pseudores.spice
      - An lvt element in a well on vcm, its gate from prbias, and an off isolator on the b side
@@ -71,9 +76,11 @@ millivolts between p and n reach out a hundred times larger and the pseudo-resis
 to restore them at ss_cold. The SoC pulses rst_n after power-up and after each change of the
 mode pin.
 
-While settle is asserted the bias block runs the low-power currents whatever the mode pin says.
-The settle loop has unity feedback through the switch resistance and the 30 pF at n, and only
-the lower gain-bandwidth keeps it stable. The wide-band currents return as soon as settle is
+While settle is asserted the channel's distributor runs the low-power currents whatever the mode
+pin says. The settle loop has unity feedback through the switch resistance and the 30 pF at n,
+and only the lower gain-bandwidth keeps it stable (45.5 degrees at ss_cold_rc_low with the
+wide-band currents, 61.3 with the low-power ones). The forcing acts on this channel's op-amp
+alone, so a recovery in one channel of a pair leaves the other at its own bias. The wide-band currents return as soon as settle is
 released, but the switches open 17 to 55 us later, so the op-amp's offset at its wide-band bias
 is the one stored on n.
 

@@ -17,8 +17,8 @@ on an analog test bus.
                    +--||Ctest-- test switch -- vcm or atb
  settle T-switches sit across both pseudo-resistors
 
- iref --> bias (cascoded mirror, mode-programmed distributor, vcm) --> op-amp currents
- mode --> bias
+ iref --> bias (cascoded mirror, vcm) --> distributor (mode, settle) --> op-amp currents
+ mode, settle --> distributor
  test_clk, test_data, rst_n --> mode_reg --> short, inject, monitor, settle
 ```
 
