@@ -1,10 +1,10 @@
 .subckt distributor iref rg vpf vcm mode settle vbp vbn vcn vabp vabn vdd vss
 * MODE GATE
 * Settle forces the low-power currents. The settle loop has unity feedback through the switch and
-* the input capacitance, and only the lower gain-bandwidth keeps it stable (45.5 degrees at
-* ss_cold_rc_low with the wide-band currents). Each channel has a distributor of its own, so
-* settling one channel never moves another's op-amp. The settle switches open tens of
-* microseconds after settle falls, once the wide-band currents are back.
+* the input capacitance, and only the lower gain-bandwidth keeps it stable (61.3 degrees at
+* ss_cold_rc_low, against 45.5 with the wide-band currents). Each channel has its own
+* distributor, so a settle in one channel never moves another's op-amp. The settle switches open
+* tens of microseconds after settle falls, once the wide-band currents are back.
 xgi1 modeb mode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xgi2 modeb mode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xgp1 gx modeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
