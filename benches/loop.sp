@@ -22,6 +22,8 @@ ii 0 amp_out dc 0 ac 0
 
 * MEASUREMENTS
 * each state (mode, settle) runs the voltage and the current injection in turn
+* With settle asserted the channel's distributor forces the low-power currents whatever the mode
+* pin says, so the settle rows see the currents at which the settle loop runs.
 .control
 foreach settle_state 0 1
   foreach mode_state 1 0
