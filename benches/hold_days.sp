@@ -41,10 +41,11 @@ cl out half 13.5p
 ratb atb half 1meg
 
 * SOLVER
-* p and n float on femtoamperes for a day, far below the default abstol and vntol, and every step
-* leaves its residual charge on them, as in the 120 s records. Gear stopped at the release with a
-* time step too small in the settle switches' delay stack, so the default method is kept.
-.option reltol=1e-4 abstol=1e-15 vntol=1e-9
+* p and n float on femtoamperes for a day, far below the default abstol, and every step leaves its
+* residual current on them. Gear, or vntol at 1e-9 as in the 120 s records, stopped some runs at the
+* release with a time step too small in the distributor or the settle switches' delay stack, so
+* the default method and vntol are kept; near vcm reltol sets the voltage tolerance anyway.
+.option reltol=1e-4 abstol=1e-15
 
 * STEP GUIDE
 * breakpoints every 40 us from the release to 2 ms, while the settle switches open
