@@ -42,10 +42,11 @@ ratb atb half 1meg
 
 * SOLVER
 * p and n float on femtoamperes for a day, far below the default abstol, and every step leaves its
-* residual current on them. Gear, or vntol at 1e-9 as in the 120 s records, stopped some runs at the
-* release with a time step too small in the distributor or the settle switches' delay stack, so
-* the default method and vntol are kept; near vcm reltol sets the voltage tolerance anyway.
-.option reltol=1e-4 abstol=1e-15
+* residual current on them. At the release the trapezoidal rule rang in some samples and the step
+* collapsed in the distributor's mode gate or the settle switches' delay stack. An xmu below one
+* half damps that ringing. Gear and a vntol of 1e-9, as in the 120 s records, stopped at the
+* release too.
+.option reltol=1e-4 abstol=1e-15 xmu=0.3
 
 * STEP GUIDE
 * breakpoints every 40 us from the release to 2 ms, while the settle switches open
