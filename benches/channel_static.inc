@@ -24,3 +24,4 @@ xmonitor2 monitorb 0 0 vdd vdd monitor_en sky130_fd_sc_hd__inv_1
 rl out half 22k
 cl out half 13.5p
 ratb atb half 1meg
+.include restore_idle.inc

@@ -42,8 +42,8 @@ fjxn xdut.vcm xdut.xprn.x vjxn 0
 .control
 op
 let emission = 1.08
-let gjp = @m.xdut.xprp.xma.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetp.xs1a.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetp.xs1b.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetp.xs1c.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetp.xs1d.msky130_fd_pr__pfet_01v8_lvt[gbd]
-let gjn = @m.xdut.xprn.xma.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetn.xs1a.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetn.xs1b.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetn.xs1c.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetn.xs1d.msky130_fd_pr__pfet_01v8_lvt[gbd]
+let gjp = @m.xdut.xprp.xma.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetp.xs1a.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetp.xs1b.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetp.xs1c.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetp.xs1d.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xrestore.xap.msky130_fd_pr__pfet_01v8_lvt[gbd]
+let gjn = @m.xdut.xprn.xma.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetn.xs1a.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetn.xs1b.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetn.xs1c.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xsetn.xs1d.msky130_fd_pr__pfet_01v8_lvt[gbd] + @m.xdut.xrestore.xan.msky130_fd_pr__pfet_01v8_lvt[gbd]
 let gjxp = @m.xdut.xprp.xma.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xprp.xmb.msky130_fd_pr__pfet_01v8_lvt[gbd]
 let gjxn = @m.xdut.xprn.xma.msky130_fd_pr__pfet_01v8_lvt[gbs] + @m.xdut.xprn.xmb.msky130_fd_pr__pfet_01v8_lvt[gbd]
 let kjp = sqrt(emission*gjp*1e12)
