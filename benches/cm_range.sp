@@ -21,13 +21,13 @@ ren en inn 10k
 cen en inn 47n
 
 * MEASUREMENTS
-* fitted over 10 to 50 ms, well after the settle pulse
+* fitted over 150 to 190 ms, after the restore phase of the power-up release
 * The 100 us step limit, 200 steps a period at 50 Hz, moved cm_cmrr_db by at most 0.04 dB against
 * 20 us, at tt, ss_cold and ff_hot in both modes.
 .save v(out) v(half) v(common) v(ep) v(en)
 .control
 set wr_singlescale
-tran 20u 50m 0 100u
+tran 20u 190m 0 100u
 linearize v(out) v(half) v(common) v(ep) v(en)
 wrdata cm_range.txt v(common)-v(half) v(ep)-v(en) v(out)-v(half)
 .endc

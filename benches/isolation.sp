@@ -21,13 +21,13 @@ vbus bus 0 pwl(0 0 20u {atb*vdd})
 rbus bus atb 1k
 
 * MEASUREMENTS
-* means over the last 2 ms of the 20 ms after the settle pulse
+* means over the last 2 ms of the 20 ms after the restore phase of the power-up release
 * The 100 us step limit moved neither figure by more than 0.1 mV against 20 us (tt and ff_hot,
 * both atb levels and modes).
 .save v(out) v(half) v(xdut.xchannel.vcm)
 .control
 set wr_singlescale
-tran 10u 20.22m 0 100u
+tran 10u 160.22m 0 100u
 linearize v(out) v(half) v(xdut.xchannel.vcm)
 wrdata isolation.txt v(out)-v(half) v(xdut.xchannel.vcm)-v(half)
 .endc

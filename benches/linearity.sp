@@ -10,18 +10,19 @@ vclksrc clksrc 0 pwl(0 0 1 0)
 vdatasrc datasrc 0 pwl(0 0 1 0)
 
 * ELECTRODES
-* 5 mV peak differential from 10 ms, on the common mode
-vp ep half sin(0 2.5m 40 10m)
-vn en half sin(0 -2.5m 40 10m)
+* 5 mV peak differential from 150 ms, after the restore phase of the power-up release, on the
+* common mode
+vp ep half sin(0 2.5m 40 150m)
+vn en half sin(0 -2.5m 40 150m)
 rep ep inp 10k
 cep ep inp 47n
 ren en inn 10k
 cen en inn 47n
 
 * MEASUREMENTS
-* The baseline is the mean of out over 5 to 10 ms. The sine runs 125 ms, in which the first
+* The baseline is the mean of out over 145 to 150 ms. The sine runs 125 ms, in which the first
 * channel's walk reached its size, and distortion and the mean are taken over its last two
-* periods, 85 to 135 ms.
+* periods, 225 to 275 ms.
 * recover's fires are counted from 5 ms, once the power-up is over
 * The 100 us step limit, 250 steps a period, moved thd_pct by at most 0.0003 (low-power, ss_cold)
 * and mean_shift_mv by at most 0.04 mV against 20 us, at tt, ss_cold and ff_hot in both modes.
@@ -29,7 +30,7 @@ cen en inn 47n
 .csparam supply = {vdd}
 .control
 set wr_singlescale
-tran 20u 135m 0 100u
+tran 20u 275m 0 100u
 linearize v(out) v(xdut.xchannel.xrecover.fire)
 wrdata linearity.txt v(out)
 let fire = v(xdut.xchannel.xrecover.fire)/supply

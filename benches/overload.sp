@@ -10,16 +10,16 @@ vclksrc clksrc 0 pwl(0 0 1 0)
 vdatasrc datasrc 0 pwl(0 0 1 0)
 
 * ELECTRODES
-* the pulse starts at 10 ms, on the common mode
-vp ep half pwl(0 0 10m 0 10.01m {amplitude/2} {10m + width} {amplitude/2} {10.01m + width} 0)
-vn en half pwl(0 0 10m 0 10.01m {-amplitude/2} {10m + width} {-amplitude/2} {10.01m + width} 0)
+* the pulse starts at 150 ms, after the restore phase of the power-up release, on the common mode
+vp ep half pwl(0 0 150m 0 150.01m {amplitude/2} {150m + width} {amplitude/2} {150.01m + width} 0)
+vn en half pwl(0 0 150m 0 150.01m {-amplitude/2} {150m + width} {-amplitude/2} {150.01m + width} 0)
 rep ep inp 10k
 cep ep inp 47n
 ren en inn 10k
 cen en inn 47n
 
 * MEASUREMENTS
-* The baseline is the mean of out over 5 to 10 ms, and the mean over 5 ms from 50 ms after the
+* The baseline is the mean of out over 145 to 150 ms, and the mean over 5 ms from 150 ms after the
 * later of the pulse's end and the release of recover is set against it.
 * The 100 us step limit moved no figure by more than 0.5 uV against 20 us (tt, every row) and
 * halves the run; the pulse edges and recover's edges still get their own short steps.
@@ -27,7 +27,7 @@ cen en inn 47n
 .csparam supply = {vdd}
 .control
 set wr_singlescale
-tran 10u 75m 0 100u
+tran 10u 315m 0 100u
 linearize v(ep) v(en) v(out) v(xdut.xchannel.xrecover.fire)
 let drive = v(ep) - v(en)
 let fire = v(xdut.xchannel.xrecover.fire)/supply
