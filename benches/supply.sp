@@ -17,6 +17,10 @@ cen half inn 47n
 
 * MEASUREMENTS
 * both figures are means over 3.22 to 5.22 ms, 3 to 5 ms after the pulse
+* The window lies inside the restore phase that follows the pulse. With quiet electrodes the
+* restore element holds out on n, where it stays after the phase: means over 150.22 to 152.22 ms
+* differ by at most 0.59 mV and 0.06 uA (ff_hot, low-power, where out drifts) at tt,
+* ss_cold and ff_hot in both modes, so the run stays short for its 180 mismatch samples.
 * The switches open and the bias settles within 1 ms of the pulse. Against means over 18 to 20 ms
 * after it, this window moves out_offset_mv by at most 0.06 mV (ff_hot, low-power, where out
 * drifts slowly) and idd_ua by at most 0.01%, at tt, ss_cold and ff_hot in both modes.

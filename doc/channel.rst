@@ -39,6 +39,12 @@ Blocks
        capacitor of about 6 pF that a 1.9 nA sink, copied from iref through like units, empties.
        settle_all, the OR of the register's settle and the timer, closes the settle switches for
        3.2 to 4.2 ms after out last left the window.
+   * - restore
+     - spice/restore.spice
+     - An NMOS and a PMOS in parallel across Cf and a copy from p to vcm, reached through lvt
+       isolators in a well on vcm. Their gates are reset to replicas during settle and ramp to
+       the rails at about 6 V/s from 8 pA copied from iref, which fades the elements after
+       every release of settle_all.
    * - settle switch
      - spice/tsettle.spice
      - T-switch: lvt PMOS on the a side in a well on vcm, a rail-bodied transmission gate on
@@ -81,6 +87,48 @@ The feedback element must conduct alike on both half-waves of a 0.5 V output swi
 device therefore sits in a well that follows out, with its gate on vdd, and the settle switch's
 out side has its bodies on the rails. Any diffusion on out in the vcm well forward-biases at the
 crest at 85 C and pumps charge onto n or vcm.
+
+Restore phase
+-------------
+
+The settle switches open abruptly, so every release of settle_all, after rst_n, the settle bit or
+a trip of recover, stores the electrodes' instantaneous input on Cin. With the teraohm elements
+out would keep a hundred times that value, up to 0.5 V under a 5 mV-peak signal, and recover
+would trip again on the next crest. Each release is therefore followed by a restore phase. The
+restore block's elements start strong and fade as their gates ramp, so the stored value leaves
+through them while the signal keeps its swing. We use an NMOS and a PMOS in parallel because each
+conducts exponentially on the half-wave on which out is its source, and the pair is odd about
+zero. A single device conducts on one half-wave and saturates on the other, so it rectifies the
+signal and moves the mean.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Elements let go after the release
+     - Out's mean after the phase, 5 mV-peak 50 Hz sine
+   * - tt
+     - about 100 ms
+     - within 5.0 mV
+   * - ss_cold
+     - about 130 ms
+     - within 19.1 mV
+   * - ff_hot
+     - about 55 ms
+     - within 21.9 mV
+
+The mean that the phase leaves depends on how closely the two elements let go together. With
+equal gate capacitors out's mean was left 14 to 19 mV low at tt, and with the PMOS gate ramped
+1.33 times faster, the ratio of the two elements' slope factors, 72 to 83 mV high. A gp
+capacitor 6% smaller than gn's leaves it within 5 mV at tt. The elements' diffusions face the rails, where at 85 C an n+ junction leaks 0.2 pA, so each element
+reaches n or p through an lvt isolator in a well on vcm that the phase turns off with the
+elements. The isolators add one minimum diffusion to the junctions on p and on n.
+
+The transient benches start their events 150 ms after the power-up release, once the restore
+phase of that release is over, and the overload rows read the baseline 150 ms after recover's
+release. The supply bench keeps its window 3 to 5 ms after the pulse, because with quiet
+electrodes the restore element holds out on n, where it stays after the phase. The small-signal benches hold the restore block in its finished
+state (benches/restore_idle.inc).
 
 Test port
 ---------

@@ -120,10 +120,9 @@ xm2 gp m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd
 * After the release gn falls and gp rises at about 6 V/s at tt. The elements stop conducting on
 * a 0.5 V swing once the gates have moved about 0.7 V, some 100 ms after the release at tt and
 * 130 ms at ss_cold, and reach the rails 100 ms later. The small-signal corner falls from
-* hundreds of hertz at the release through a few hertz near 40 ms to millihertz, and a slower
-* ramp only lengthens the phase: the mean that the phase leaves is set by how closely the two
-* elements let go together. gp's capacitor is 6% smaller than gn's because that balanced the
-* release at tt, where equal capacitors left out's mean 14 to 19 mV low.
+* hundreds of hertz at the release through a few hertz near 40 ms to millihertz. The mean that
+* the phase leaves is set by how closely the two elements let go together, so gp's capacitor is
+* 6% smaller than gn's: equal capacitors left out's mean 14 to 19 mV low at tt.
 xi1 settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xi2 settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xwn gn settleb gnr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
