@@ -25,7 +25,7 @@ xnb2 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 as=0.145 ad=0.145 ps=1.
 * Each element gate is reset during settle to a replica held at 21 nA with its source on vcm, so
 * the phase starts from one current at every corner. The replicas' currents enter and leave vcm,
 * and only their difference, under a nanoampere, reaches the divider. 21 nA charges the gates in
-* about 70 us, inside the 200 us of the shortest settle pulse.
+* about 90 us, inside the 200 us of the shortest settle pulse.
 xfn_1 gnr pb fn1 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xfn_2 fn1 pb fn2 vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xfn_3 fn2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -117,12 +117,13 @@ xm1 m1 m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd
 xm2 gp m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * GATE RESET AND RAMP
-* After the release gn falls and gp rises at about 6 V/s at tt. The elements stop conducting on
-* a 0.5 V swing once the gates have moved about 0.7 V, some 100 ms after the release at tt and
-* 130 ms at ss_cold, and reach the rails 100 ms later. The small-signal corner falls from
-* hundreds of hertz at the release through a few hertz near 40 ms to millihertz. The mean that
-* the phase leaves is set by how closely the two elements let go together, so gp's capacitor is
-* 6% smaller than gn's: equal capacitors left out's mean 14 to 19 mV low at tt.
+* After the release gn falls and gp rises at 6 to 9 V/s. The small-signal corner across Cf falls
+* from 5 kHz at the release through 1 to 3 Hz at 40 ms to below 0.01 Hz at 70 ms, at tt, ss_cold
+* and ff_hot. On a 0.5 V swing the elements still conduct at the crests until the gates have moved
+* about 0.7 V, 100 ms after the release at tt, 130 ms at ss_cold and 55 ms at ff_hot, which sets
+* the phase's length. The mean that the phase leaves is set by how closely the two elements let
+* go together, so gp's capacitor is 6% smaller than gn's: equal ones left out's mean 14 to 19 mV
+* low at tt.
 xi1 settleb settle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xi2 settleb settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xwn gn settleb gnr vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.12 ad=0.12 ps=1.42 pd=1.42
