@@ -1,7 +1,7 @@
 Recovery and reset of the whole channel under a 5 mV-peak 50 Hz sine, with a lasting electrode step and an rst_n pulse at crests
 * MODELS AND CELLS
 .include ../spice/biopreamp.spice
-.include channel_powered.inc
+.include channel_held.inc
 
 * TIMING
 * the sine's positive crests fall at 5 ms and every 20 ms after
@@ -12,9 +12,13 @@ Recovery and reset of the whole channel under a 5 mV-peak 50 Hz sine, with a las
 
 * LOGIC INPUTS
 vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
-vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd} {reset_at - 300u} {vdd} {reset_at - 299.999u} 0 {reset_at} 0 {reset_at + 1n} {vdd})
-vclksrc clksrc 0 pwl(0 0 1 0)
-vdatasrc datasrc 0 pwl(0 0 1 0)
+* The register is held: its settle output follows rst_n, which is low until 220 us and for 300 us
+* before reset_at.
+vsettlesrc settlesrc 0 pwl(0 {vdd} 220u {vdd} 220.001u 0 {reset_at - 300u} 0 {reset_at - 299.999u} {vdd}
++ {reset_at} {vdd} {reset_at + 1n} 0)
+vshortsrc shortsrc 0 0
+vinjectsrc injectsrc 0 0
+vmonitorsrc monitorsrc 0 0
 
 * ELECTRODES
 * 5 mV peak differential at 50 Hz from the start, and a lasting 300 mV differential step
@@ -33,7 +37,7 @@ cen en inn 47n
 * leaves room for a trip on the first crests of the restore phase. The means are taken over one
 * period at the end of each restore phase, the one that follows the step's last release and the
 * one that follows the rst_n release. Every measure is preset far out of range and checked.
-.save v(out) v(half) v(xdut.xchannel.xrecover.fire)
+.save v(out) v(half) v(xdut.xrecover.fire)
 .csparam supply = {vdd}
 .csparam step_at = {step_at}
 .csparam reset_at = {reset_at}
@@ -42,8 +46,8 @@ cen en inn 47n
 .control
 let stop = reset_at + restore_length + period
 tran 10u $&stop 0 100u
-linearize v(out) v(half) v(xdut.xchannel.xrecover.fire)
-let fire = v(xdut.xchannel.xrecover.fire)/supply
+linearize v(out) v(half) v(xdut.xrecover.fire)
+let fire = v(xdut.xrecover.fire)/supply
 let offset = v(out) - v(half)
 
 let high = fire gt 0.5

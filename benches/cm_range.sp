@@ -1,13 +1,15 @@
 Common-mode rejection with 100 mV of 50 Hz on both electrodes, whole channel in the time domain
 * MODELS AND CELLS
 .include ../spice/biopreamp.spice
-.include channel_powered.inc
+.include channel_held.inc
 
 * LOGIC INPUTS
 vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
-vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
-vclksrc clksrc 0 pwl(0 0 1 0)
-vdatasrc datasrc 0 pwl(0 0 1 0)
+* The register is held: its settle output follows rst_n, released at 220u.
+vsettlesrc settlesrc 0 pwl(0 {vdd} 220u {vdd} 220.001u 0)
+vshortsrc shortsrc 0 0
+vinjectsrc injectsrc 0 0
+vmonitorsrc monitorsrc 0 0
 
 * ELECTRODES
 * 100 mV peak of common mode at 50 Hz and a 1 mV-peak differential reference at 75 Hz, so that a

@@ -1,15 +1,18 @@
-Test injection through atb against an electrode step, whole channel with its mode register
+Test injection through atb against an electrode step, whole channel with its register held
 * MODELS AND CELLS
 .include ../spice/biopreamp.spice
-.include channel_powered.inc
+.include channel_held.inc
 
 * LOGIC INPUTS
-* bias monitor frame at 155 ms, inject frame at 156.2 ms, after the restore phase of the
-* power-up release
+* The register is held, with its outputs where its frames leave them: settle follows rst_n,
+* released at 220 us; the bias monitor frame that starts at 155 ms sets monitor_en on its last
+* clock edge, 1.351 us in, and the inject frame that starts at 156.2 ms swaps it for inject_en.
+* The function bench loads these frames into the register itself.
 vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
-vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
-xmonitor clkmid 0 datamid 0 frame start=155m settle=0 mode1=1 mode0=1
-xinject clksrc clkmid datasrc datamid frame start=156.2m settle=0 mode1=0 mode0=1
+vsettlesrc settlesrc 0 pwl(0 {vdd} 220u {vdd} 220.001u 0)
+vshortsrc shortsrc 0 0
+vmonitorsrc monitorsrc 0 pwl(0 0 155.001351m 0 155.001352m {vdd} 156.201351m {vdd} 156.201352m 0)
+vinjectsrc injectsrc 0 pwl(0 0 156.201351m 0 156.201352m {vdd})
 
 * ELECTRODES
 * 100 uV differential step at 150 ms on the common mode
@@ -40,7 +43,7 @@ rpark parked atb 1k
 * electrode step at 150 ms, the atb step at 162 ms. The windows are kept close to the steps because
 * the high-pass droop is not the same for the two steps and is large at ff_hot.
 * The 50 us step limit moved gain_delta_db by less than 0.001 dB against 20 us (tt and ff_hot,
-* both modes); the clock edges still get their own short steps.
+* both modes); the enable edges still get their own short steps.
 .save v(out)
 .control
 set wr_singlescale

@@ -1,13 +1,15 @@
 Linearity of the whole channel with a 5 mV-peak differential sine at 40 Hz
 * MODELS AND CELLS
 .include ../spice/biopreamp.spice
-.include channel_powered.inc
+.include channel_held.inc
 
 * LOGIC INPUTS
 vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
-vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
-vclksrc clksrc 0 pwl(0 0 1 0)
-vdatasrc datasrc 0 pwl(0 0 1 0)
+* The register is held: its settle output follows rst_n, released at 220u.
+vsettlesrc settlesrc 0 pwl(0 {vdd} 220u {vdd} 220.001u 0)
+vshortsrc shortsrc 0 0
+vinjectsrc injectsrc 0 0
+vmonitorsrc monitorsrc 0 0
 
 * ELECTRODES
 * 5 mV peak differential from 150 ms, after the restore phase of the power-up release, on the
@@ -26,14 +28,14 @@ cen en inn 47n
 * recover's fires are counted from 5 ms, once the power-up is over
 * The 100 us step limit, 250 steps a period, moved thd_pct by at most 0.0003 (low-power, ss_cold)
 * and mean_shift_mv by at most 0.04 mV against 20 us, at tt, ss_cold and ff_hot in both modes.
-.save v(out) v(xdut.xchannel.xrecover.fire)
+.save v(out) v(xdut.xrecover.fire)
 .csparam supply = {vdd}
 .control
 set wr_singlescale
 tran 20u 275m 0 100u
-linearize v(out) v(xdut.xchannel.xrecover.fire)
+linearize v(out) v(xdut.xrecover.fire)
 wrdata linearity.txt v(out)
-let fire = v(xdut.xchannel.xrecover.fire)/supply
+let fire = v(xdut.xrecover.fire)/supply
 wrdata recover.txt fire
 .endc
 .end

@@ -1,13 +1,15 @@
 Recovery of the whole channel from a differential pulse on the electrodes, its size and length from amplitude and width
 * MODELS AND CELLS
 .include ../spice/biopreamp.spice
-.include channel_powered.inc
+.include channel_held.inc
 
 * LOGIC INPUTS
 vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
-vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
-vclksrc clksrc 0 pwl(0 0 1 0)
-vdatasrc datasrc 0 pwl(0 0 1 0)
+* The register is held: its settle output follows rst_n, released at 220u.
+vsettlesrc settlesrc 0 pwl(0 {vdd} 220u {vdd} 220.001u 0)
+vshortsrc shortsrc 0 0
+vinjectsrc injectsrc 0 0
+vmonitorsrc monitorsrc 0 0
 
 * ELECTRODES
 * the pulse starts at 150 ms, after the restore phase of the power-up release, on the common mode
@@ -23,14 +25,14 @@ cen en inn 47n
 * later of the pulse's end and the release of recover is set against it.
 * The 100 us step limit moved no figure by more than 0.5 uV against 20 us (tt, every row) and
 * halves the run; the pulse edges and recover's edges still get their own short steps.
-.save v(ep) v(en) v(out) v(xdut.xchannel.xrecover.fire)
+.save v(ep) v(en) v(out) v(xdut.xrecover.fire)
 .csparam supply = {vdd}
 .control
 set wr_singlescale
 tran 10u 315m 0 100u
-linearize v(ep) v(en) v(out) v(xdut.xchannel.xrecover.fire)
+linearize v(ep) v(en) v(out) v(xdut.xrecover.fire)
 let drive = v(ep) - v(en)
-let fire = v(xdut.xchannel.xrecover.fire)/supply
+let fire = v(xdut.xrecover.fire)/supply
 wrdata overload.txt drive v(out) fire
 .endc
 .end

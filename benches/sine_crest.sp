@@ -1,7 +1,7 @@
 Overload detector under a 5 mV-peak 40 Hz differential sine whose settle release falls on a crest, whole channel
 * MODELS AND CELLS
 .include ../spice/biopreamp.spice
-.include channel_powered.inc
+.include channel_held.inc
 
 * TIMING
 * the first positive crest of the sine falls at 6.25 ms
@@ -11,9 +11,11 @@ Overload detector under a 5 mV-peak 40 Hz differential sine whose settle release
 
 * LOGIC INPUTS
 vmodesrc modesrc 0 pwl(0 0 20u {mode*vdd})
-vrstsrc rstsrc 0 pwl(0 0 {release_at} 0 {release_at + 1n} {vdd})
-vclksrc clksrc 0 pwl(0 0 1 0)
-vdatasrc datasrc 0 pwl(0 0 1 0)
+* The register is held: its settle output follows rst_n, released at release_at.
+vsettlesrc settlesrc 0 pwl(0 {vdd} {release_at} {vdd} {release_at + 1n} 0)
+vshortsrc shortsrc 0 0
+vinjectsrc injectsrc 0 0
+vmonitorsrc monitorsrc 0 0
 
 * ELECTRODES
 * 5 mV peak differential from the start, on the common mode
@@ -28,7 +30,7 @@ cen en inn 47n
 * The release stores the crest on Cin. Fires are counted from the release through the restore
 * phase and two periods after it, where the stored crest would otherwise trip recover on every
 * trough. A fire counts when it is high at some time in that window.
-.save v(xdut.xchannel.xrecover.fire)
+.save v(xdut.xrecover.fire)
 .csparam supply = {vdd}
 .csparam release_at = {release_at}
 .csparam restore_length = {restore_length}
@@ -36,8 +38,8 @@ cen en inn 47n
 .control
 let stop = release_at + restore_length + 2*period
 tran 10u $&stop 0 100u
-linearize v(xdut.xchannel.xrecover.fire)
-let fire = v(xdut.xchannel.xrecover.fire)/supply
+linearize v(xdut.xrecover.fire)
+let fire = v(xdut.xrecover.fire)/supply
 
 let window = release_at + 1u
 let high_at_release = -1
