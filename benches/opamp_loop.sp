@@ -36,7 +36,7 @@ x9 top bottom units10
 * One feedback state: the op-amp with its own bias, the channel's capacitor array on p and n, the
 * electrodes behind it and the output load. The Tian probe breaks the loop at the op-amp output.
 .subckt state iref mode settle half vdd vss
-xbias iref vcp vpf vcm vwh vwl vbr vdd vss bias
+xbias iref vcp vpf vcm vwh vwl vch vcl vbr vdd vss bias
 xlines iref vbr vpf vcm mode settle vbp vbn vcn vabp vabn vdd vss distributor
 xamp p n amp_out vbp vbn vcn vcp vabp vabn vdd vss opamp
 

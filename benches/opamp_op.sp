@@ -21,7 +21,7 @@ xsettle2 settleb 0 0 vdd vdd settle sky130_fd_sc_hd__inv_1
 
 * DEVICE UNDER TEST
 * p on vcm and n on out, as the pseudo-resistors hold them at DC
-xbias iref vcp vpf vcm vwh vwl vbr vdd 0 bias
+xbias iref vcp vpf vcm vwh vwl vch vcl vbr vdd 0 bias
 xlines iref vbr vpf vcm mode settle vbp vbn vcn vabp vabn vdd 0 distributor
 xa vcm out out vbp vbn vcn vcp vabp vabn vdd 0 opamp
 

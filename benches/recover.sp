@@ -31,7 +31,7 @@ vout out half pwl(0 0 8m 0 10m {0.46*vdd} 10.001m 0 16m 0 18m {-0.46*vdd} 18.001
 + 28.5m 0 28.5001m {-0.46*vdd} 28.501m {-0.46*vdd} 28.5011m 0)
 
 * DEVICE UNDER TEST
-xbias iref vcp vpf vcm vwh vwl vbr vdd 0 bias
+xbias iref vcp vpf vcm vwh vwl vch vcl vbr vdd 0 bias
 xrecover out settle_in vwh vwl vbr mode 0 settle vrec 0 recover
 
 * SOLVER

@@ -1,4 +1,4 @@
-.subckt bias iref vcp vpf vcm vwh vwl rg vdd vss
+.subckt bias iref vcp vpf vcm vwh vwl vch vcl rg vdd vss
 * REFERENCE MIRROR
 * wide-swing cascode, 200k puts the cascode sources 0.2 V up; 1 uA in, 0.5 uA units out
 xrr iref rg vss sky130_fd_pr__res_high_po_0p35 l=200
@@ -25,7 +25,8 @@ xmcp vcp vcp tp vdd sky130_fd_pr__pfet_01v8_lvt w=112 l=2 as=32.48 ad=32.48 ps=2
 xmpf vpf vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * VCM AND RECOVERY WINDOW DIVIDER
-* 22 units of 100k; the window edges vwh and vwl sit 9 units either side of vcm
+* 22 units of 100k; the window edges vwh and vwl sit 9 units either side of vcm, and the
+* common-mode watch's edges vch and vcl 2 units
 xrd1 vdd d1 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd2 d1 vwh vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd3 vwh d3 vss sky130_fd_pr__res_high_po_0p35 l=100
@@ -34,12 +35,12 @@ xrd5 d4 d5 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd6 d5 d6 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd7 d6 d7 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd8 d7 d8 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd9 d8 d9 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd10 d9 d10 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd9 d8 vch vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd10 vch d10 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd11 d10 vcm vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd12 vcm d12 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd13 d12 d13 vss sky130_fd_pr__res_high_po_0p35 l=100
-xrd14 d13 d14 vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd13 d12 vcl vss sky130_fd_pr__res_high_po_0p35 l=100
+xrd14 vcl d14 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd15 d14 d15 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd16 d15 d16 vss sky130_fd_pr__res_high_po_0p35 l=100
 xrd17 d16 d17 vss sky130_fd_pr__res_high_po_0p35 l=100

@@ -24,7 +24,7 @@ xzero2 zerob 0 0 vdd vdd off sky130_fd_sc_hd__inv_1
 
 * OP-AMP, WIDE-BAND
 * open loop with unity feedback at DC only, as in the op-amp bench
-xbias_wide iref_wide vcp_w vpf_w vcm_w vwh_w vwl_w vbr_w vdd_wide 0 bias
+xbias_wide iref_wide vcp_w vpf_w vcm_w vwh_w vwl_w vch_w vcl_w vbr_w vdd_wide 0 bias
 xlines_wide iref_wide vbr_w vpf_w vcm_w on off vbp_w vbn_w vcn_w vabp_w vabn_w vdd_wide 0 distributor
 xamp_wide open_p_w open_n_w open_out_w vbp_w vbn_w vcn_w vcp_w vabp_w vabn_w vdd_wide 0 opamp
 vopen_wide open_p_w vcm_w dc 0 ac 1
@@ -34,7 +34,7 @@ rl_wide open_out_w half 22k
 cl_wide open_out_w half 13.5p
 
 * OP-AMP, LOW-POWER
-xbias_low iref_low vcp_l vpf_l vcm_l vwh_l vwl_l vbr_l vdd_low 0 bias
+xbias_low iref_low vcp_l vpf_l vcm_l vwh_l vwl_l vch_l vcl_l vbr_l vdd_low 0 bias
 xlines_low iref_low vbr_l vpf_l vcm_l off off vbp_l vbn_l vcn_l vabp_l vabn_l vdd_low 0 distributor
 xamp_low open_p_l open_n_l open_out_l vbp_l vbn_l vcn_l vcp_l vabp_l vabn_l vdd_low 0 opamp
 vopen_low open_p_l vcm_l dc 0 ac 1
@@ -55,7 +55,7 @@ rswing_low swing_out_l half 22k
 
 * FEEDBACK ELEMENT
 * the n-side pseudo-resistor and settle switch, a on n and b on out, with out held at vcm
-xbias_element iref_element vcp_e vpf_e vcm_e vwh_e vwl_e vbr_e vdd 0 bias
+xbias_element iref_element vcp_e vpf_e vcm_e vwh_e vwl_e vch_e vcl_e vbr_e vdd 0 bias
 velement element_a vcm_e dc 0 ac 1
 vreturn vcm_e element_b dc 0
 xprbias_element vcm_e vfb_e vbr_e 0 vdd 0 prbias
