@@ -4,11 +4,11 @@ Whole channel with its mode register, transient gain in both modes and with the 
 .include channel_powered.inc
 
 * LOGIC INPUTS
-* Wide-band until 57.5 ms, then low-power, inputs shorted from 120 ms. No rst_n pulse follows the
-* mode change: the mode edge starts recover's hold, which settles the channel at the new bias.
-vmodesrc modesrc 0 pwl(0 0 20u {vdd} 57.5m {vdd} 57.500001m 0)
+* Wide-band until 127.5 ms, then low-power, inputs shorted from 262.5 ms. No rst_n pulse follows
+* the mode change: the mode edge starts recover's hold, which settles the channel at the new bias.
+vmodesrc modesrc 0 pwl(0 0 20u {vdd} 127.5m {vdd} 127.500001m 0)
 vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
-xshort clksrc 0 datasrc 0 frame start=120m settle=0 mode1=1 mode0=0
+xshort clksrc 0 datasrc 0 frame start=262.5m settle=0 mode1=1 mode0=0
 
 * ELECTRODES
 * 50 uV differential at 40 Hz on the common mode
@@ -20,9 +20,12 @@ ren en inn 10k
 cen en inn 47n
 
 * MEASUREMENTS
-* Gain fits over 2.1 periods: wide-band 5 to 57.5 ms, low-power 67.5 to 120 ms. The shorted
-* output from 142.5 to 195 ms is written beside the low-power output of three periods earlier,
-* so the fit of one against the other is the shorted gain less the low-power gain.
+* Gain fits over 2.1 periods: wide-band 75 to 127.5 ms, low-power 210 to 262.5 ms. Each starts
+* about 75 ms after a release (rst_n at 0.22 ms, the end of the mode change's hold near 131.5 ms),
+* once the restore phase has taken the lower corner below 0.01 Hz for this 5 mV output; the fit's
+* drift term takes the rest of the phase's slow return. The shorted output from 285 to 337.5 ms
+* is written beside the low-power output of three periods earlier, so the fit of one against the
+* other is the shorted gain less the low-power gain.
 * The 50 us step limit, 500 steps a period at 40 Hz, moved no figure by more than 0.1 dB
 * against 20 us at tt.
 * The output offset after the mode change is the mean of out less vdd/2 over the 40 Hz period
@@ -30,11 +33,11 @@ cen en inn 47n
 .save v(ep) v(en) v(out) v(half)
 .control
 set wr_singlescale
-tran 10u 195m 0 50u
+tran 10u 337.5m 0 50u
 let out_mean = 1e9
-meas tran out_mean avg v(out) from=95m to=120m
+meas tran out_mean avg v(out) from=165m to=190m
 let half_mean = 1e9
-meas tran half_mean avg v(half) from=95m to=120m
+meas tran half_mean avg v(half) from=165m to=190m
 if abs(out_mean) + abs(half_mean) > 1e8
   echo "error: the output mean after the mode change was not measured"
 else
@@ -47,8 +50,8 @@ wrdata function.txt v(ep)-v(en) v(out)
 
 * indices on the 10 us grid
 setplot new
-let first = 14250
-let last = 19500
+let first = 28500
+let last = 33750
 let shift = 7500
 let time = {$grid}.time[first, last]
 let lowpower = {$grid}.v(out)[first - shift, last - shift]

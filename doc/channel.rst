@@ -53,6 +53,10 @@ Blocks
        isolators in a well on vcm. Their gates are reset to replicas during settle and ramp to
        the rails at about 6 V/s from 8 pA copied from iref, which fades the elements after
        every release of settle_all.
+   * - common-mode watch
+     - spice/cmwatch.spice
+     - Two comparators on p and n against vcm +/- 2/22 of vdd, each qualified by a 0.2 nA source
+       into a MOS capacitor for 8 to 30 ms, trip recover through its trip input.
    * - settle switch
      - spice/tsettle.spice
      - T-switch: lvt PMOS on the a side in a well on vcm, a rail-bodied transmission gate on
@@ -147,9 +151,22 @@ elements. The isolators add one minimum diffusion to the junctions on p and on n
 
 The transient benches start their events 150 ms after the power-up release, once the restore
 phase of that release is over, and the overload rows read the baseline 150 ms after recover's
-release. The supply bench keeps its window 3 to 5 ms after the pulse, because with quiet
+release. The function bench, whose 50 uV sine gives only 5 mV at out, fits its gains from 75 ms
+after each release, where the phase's small-signal corner is below 0.01 Hz. The supply bench keeps its window 3 to 5 ms after the pulse, because with quiet
 electrodes the restore element holds out on n, where it stays after the phase. The small-signal benches hold the restore block in its finished
 state (benches/restore_idle.inc).
+
+Common-mode watch
+-----------------
+
+A lasting common-mode step on both electrodes, from a re-seated electrode or a half-cell shift,
+passes through Cin onto p and n, and their elements hold it there for hours at tt and below, so the
+electrodes rather than the bias would set the op-amp's input common mode. cmwatch compares p and n
+with taps of the vcm divider 2/22 of vdd either side of vcm, each edge on a pair of its own whose
+p and n devices share one side, so p and n see only gates. A crossing that lasts 8 to 30 ms trips
+recover, whose hold puts p and n back on vcm; a crossing that ends empties the qualify capacitor
+at once, so mains common mode that crosses an edge for at most half of each period never trips
+it. A differential signal leaves the common mode alone and never reaches the watch.
 
 Test port
 ---------
