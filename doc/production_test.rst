@@ -52,9 +52,12 @@ Sequence
 
 The nominal file powers the channel in wide-band mode, releases rst_n after 220 us and measures
 the supply current. It loads the bias-monitor frame, reads vcm on atb, holds atb there and loads
-inject. It then steps atb by +50 mV and back, with a 1 ms output window before and after each
-step. Next it sets the mode pin low, pulses rst_n for 220 us, and repeats the current measurement
-and the injection in low-power mode with atb still on the reading. The script checks that rst_n
+inject. 100 ms after the rst_n release, once the restore phase that follows every release has
+faded, it steps atb by +50 mV and back, with a 1 ms output window before and after each step.
+Next it sets the mode pin low, pulses rst_n for 220 us, and repeats the current measurement and
+the injection in low-power mode with atb still on the reading, again 100 ms after the release.
+An atb step inside the restore phase is partly taken by the phase's element across Cf: at 2 ms
+after the release the wide-band gain read -61.7 dB. The script checks that rst_n
 stays low for 200 us after every supply or mode change, and it decodes the frames so that each
 measurement falls in the mode it needs.
 

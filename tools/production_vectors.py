@@ -10,6 +10,9 @@ BIT_NS = 100
 # phase times in ns from the start of each mode
 RESET_RELEASE = 220_000
 SUPPLY_WINDOW = 1_000_000
+# Each release of rst_n starts the restore phase, whose fading element across Cf would take part
+# of an atb step; 100 ms after the release its corner is below 0.01 Hz at tt, ss_cold and ff_hot.
+RESTORE = 100_000_000
 FIRST_FRAME = 2_000_000
 SENSE = 2_100_000
 INJECT_FRAME = 2_200_000
@@ -76,7 +79,8 @@ def phase(start, mode_level, name):
 
     lines += [f"# INJECTION, {upper}", "# key A6, settle 0, code 01, complements"]
     lines += frame(frame_time, 0b01)
-    window = frame_time + WINDOW
+    window = max(frame_time + WINDOW, start + RESET_RELEASE + RESTORE)
+    lines.append("# after the restore phase of the rst_n release")
     lines.append(line(window, "measure", f"out {seconds(WINDOW)}"))
     for level in (f"sense+{ATB_STEP}", "sense"):
         window += WINDOW
