@@ -11,10 +11,11 @@ export PDK_ROOT
 # modes that its configuration's rows set. The rows of cmrr all take mismatch samples, and those of
 # dc_hold sit at other corners or temperatures, so these two get both modes from --at instead.
 TYPICAL_CHANNEL    = ac noise loop bias cm_range function inject supply isolation linearity pulse recover \
-                     overload step startup model logic_sim logic_flow
+                     overload step startup chatter sine_crest cm_step model logic_sim logic_flow
 TYPICAL_BOTH_MODES = cmrr dc_hold
 TYPICAL_OPAMP      = opamp_loop
 TYPICAL_CORES     ?= $(shell nproc)
+SIGNOFF_CORES     ?= $(shell nproc)
 
 .PHONY: all spice flow model test signoff check typical records records-model production-test
 
@@ -47,7 +48,7 @@ test: spice
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
 signoff: spice
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_CORES) $$config || status=1; done; exit $$status
 
 check: test signoff
 	@echo "Open items (signoff/pending):"
