@@ -45,7 +45,9 @@ ratb atb half 1meg
 * residual current on them. At the release the trapezoidal rule rang in some samples and the step
 * collapsed in the distributor's mode gate or the settle switches' delay stack. An xmu below one
 * half damps that ringing. Gear and a vntol of 1e-9, as in the 120 s records, stopped at the
-* release too.
+* release too. ngspice's smallest step is 1e-11 of the largest, and the release needs steps of
+* 6e-11 s: with a 10 s largest step the run at 27 C in wide-band mode stopped there, so the
+* largest step is 1 s.
 .option reltol=1e-4 abstol=1e-15 xmu=0.3
 
 * STEP GUIDE
@@ -59,7 +61,7 @@ vguide guide 0 pulse(0 1 200u 10u 10u 10u 40u 45)
 * Each figure is preset far out of range and checked after its meas.
 .save v(out) v(half) v(xdut.p) v(xdut.vcm) v(xdut.vfb)
 .control
-tran 10u 1e5 0 10
+tran 10u 1e5 0 1
 let offset_mv = 1e3*(v(out) - v(half))
 let p_mv = 1e3*(v(xdut.p) - v(xdut.vcm))
 let gate_mv = 1e3*(v(xdut.vfb) - v(xdut.vcm))
