@@ -20,7 +20,9 @@ Block diagram
                               +---||Cf (1 u)------------------------------+
                               +---pseudo-R ---------------------------+
                               +---||Ctest (1 u)-- vcm, or atb in inject mode
-      settle switches across both pseudo-resistors, closed by settle or by recover on out,
+      settle switches across both pseudo-resistors, closed by settle or by recover, which
+      watches out, the mode pin and (through the common-mode watch) p and n;
+      restore elements across Cf and from p to vcm that fade after every release;
       input short between inp and inn
 
    iref --> cascoded mirror --> mode-programmed distributor --> op-amp tail and output stage
@@ -116,11 +118,21 @@ Application notes
 -----------------
 
 **Settle pulse.** rst_n must stay low, or a frame must keep the settle bit set, for at least
-200 us after the supply, iref, the mode pin and the electrode potentials are stable. The settle
-switches then join n to out and p to vcm, and the op-amp comes to its own offset. Without the
-pulse a few millivolts between p and n reach out a hundred times larger. Pulse rst_n after
-power-up and after each change of the mode pin. The switches open 17 to 55 us after settle is
-released.
+200 us after the supply, iref, the mode pin and the electrode potentials are stable. iref must
+be running before rst_n is released: every current of the channel, recover's and the restore
+phase's included, is copied from it, and the pulse also starts the feedback element's bias,
+which without it stays off for minutes at room temperature. The settle switches join n to out
+and p to vcm, and the op-amp comes to its own offset. Without the pulse a few millivolts between
+p and n reach out a hundred times larger. Pulse rst_n after power-up and after each step of the
+supply. A change of the mode pin settles the channel by itself, as an overload does (below). The
+switches open 17 to 55 us after settle is released.
+
+**Restore phase.** Every release of the settle switches, after rst_n, the settle bit or a
+recovery, stores the electrodes' instantaneous input on the input capacitors. Each release is
+therefore followed by a restore phase: elements across Cf and from p to vcm start strong and fade
+over 55 to 130 ms, so out returns to the signal's mean, and the channel's lower corner falls
+from kilohertz to its final millihertz within about 70 ms. Signals in the first 100 ms after a
+release are high-passed; a measurement through the test port waits 100 ms after a release.
 
 **Overload recovery.** The channel restores itself. When out leaves a window of 9/22 of vdd about
 vcm (0.66 V at 1.62 V, 0.81 V at 1.98 V), recover closes the settle switches at once and holds
@@ -135,6 +147,16 @@ The baseline then returns within 34 uV input-referred of its level before a 700 
 recover again at its trailing edge, but one of 2.4 to 4.2 ms, longer than a pacemaker's, can end
 less than 1 ms before the switches open and leave a larger step. No register bit shows a recovery;
 the SoC can see it as out resting at vdd/2. The model has no recovery.
+
+A change of the mode pin starts the same hold, so the channel settles at the new bias without an
+rst_n pulse. A lasting common-mode step on both electrodes, such as a re-seated electrode pair,
+trips it too once p and n have stayed more than 2/22 of vdd from vcm for 8 to 30 ms; mains
+common mode that crosses that window for part of each period does not.
+
+**Lead-off.** A lead pulled away drives out to a rail, recover brings it back to vdd/2 one hold
+later, and the restore phase then holds it at the mean: the trace looks quiet, not broken. The
+channel does not detect lead-off, so the SoC needs its own lead-off detection, for example a
+current into each electrode watched at the electrode pins.
 
 **Test modes.** Load a mode with one frame and return with a frame of mode 00, or with rst_n.
 Before inject mode, read vcm in bias-monitor mode and park atb there through the tester's

@@ -314,6 +314,105 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        at 9fce4a2, which runs it; the CI run at 6eabe67 had failed on it before the verdict was
        added
 
+Review of the operating-point and recovery work
+-----------------------------------------------
+
+The review of main at 93e4f5f read the channel for what happens after a release and at
+start-up. DR-26 to DR-32 are its findings. Figures of the fixes come from ``signoff sim`` on the
+working tree before commit e2e8444 at the five corners with nominal matching, where a row says
+so, and from the clean-clone CI run named at the end of this section otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 16 10
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - DR-26
+     - Every release of the settle switches stored the instantaneous input on Cin. Under a
+       5 mV-peak 50 Hz sine a recover trip was followed by a trip every 10 ms, 17 in 170 ms at
+       tt, and an rst_n release at a crest by 34 in 345 ms.
+     - critical
+     - spice/restore.spice: after every release of settle_all an NMOS and a PMOS element across
+       Cf, and a copy from p to vcm, start strong and fade as their gates ramp to the rails, so
+       the lower corner falls from kHz to below 0.01 Hz within 70 ms and the elements let go
+       after 55 to 130 ms. The chatter bench counts no fire after the step's trip or after the
+       rst_n release, and out's mean ends within 24.2 mV of vdd/2, at the five corners in both
+       modes.
+     - chatter bench, rows chatter_step, chatter_reset, restore, restore_tt, quiet_sine_crest;
+       planted fault restore_on_register_settle
+     - met
+   * - DR-27
+     - prbias had no start-up: its reference node sat 645 mV below vcm and the element's gate at
+       vdd through every transient row at tt and ss_cold, and for the first 65 ms at ff_hot.
+     - critical
+     - While the register's settle is asserted a T-switch makes prbias's amplifier a follower
+       that puts the reference node on vcm. 1 ms after the release the node is within 2.3 to
+       3.9 mV of vcm at the five corners, and within 3.9 to 4.4 mV after the rst_n pulse that
+       follows a step from 1.62 to 1.98 V. The transient rows now run with the element on.
+     - startup bench, rows startup_release, startup_step
+     - met for the reference node; the review's gate criterion (within 20 mV of its operating
+       value 1 ms after the release) is met at ff_hot only: at tt the gate is about 35 mV short
+       of its value 2.8 ms after the release
+   * - DR-28
+     - The low-power forcing during settle sat in the bias block that a second channel would
+       share, so one channel's recovery would have moved the other's op-amp.
+     - major
+     - A distributor of the channel's own (spice/distributor.spice) holds the mode gate and
+       every mode-dependent line, so settle forces the low-power currents on this channel's
+       op-amp alone. Without the forcing the settle loop had 45.5 degrees at ss_cold_rc_low,
+       so the forcing stays; with it pm_settle reads 61.3 degrees there.
+     - loop bench, rows pm_settle_wb, pm_settle_lp; planted fault cascode_bias_resistor
+     - met for one channel; the pair's rows come with the second channel's issue
+   * - DR-29
+     - A marginal low-edge trip held settle for 1.05 ms against 3.2 ms for a hard trip.
+     - major
+     - A starved inverter stretches each trip by about 4 us, which fills the hold capacitor to
+       vdd however short the trip; the register's settle blocks trips. The recover bench trips
+       each edge with a 1 us spike as well as its ramps, and the hold rows take all of them.
+     - recover bench, rows recover_hold_min, recover_hold_max
+     - met
+   * - DR-30
+     - The planned respiration carrier would be sampled by every release and put channel 1
+       into recovery.
+     - major (plan)
+     - The restore phase of DR-26 brings out back to the signal's mean after any release. The
+       carrier path itself, its amplitude at out and its own release rows belong to the
+       respiration issue.
+     - chatter bench here; the respiration issue's resp_quiet row
+     - open until the respiration path is built
+   * - DR-31
+     - CI ran 102 minutes on an 8-core 2.0 GHz machine and failed: every function run crossed
+       its 10-minute limit, with make typical beside the sign-off.
+     - major
+     - Every time-out is a hang guard of 30 minutes. make typical runs after the sign-off on
+       every core, and the sign-off takes all cores but the tests' one. The transient benches
+       whose rows need the register's state hold its outputs (benches/channel_held.inc), which
+       made the chatter deck 4.6 times faster with the same figures; the function bench keeps
+       the register and its frames at every corner.
+     - .ci/run, Makefile
+     - see the CI run below
+   * - DR-32
+     - A lasting common-mode step on both electrodes set the op-amp's input common mode for
+       hours: at ss_cold +300 mV left p 292 mV above vcm and the gain 0.36 dB low.
+     - major
+     - spice/cmwatch.spice trips recover when p and n stay outside 2/22 of vdd about vcm for 8
+       to 30 ms; recover's hold puts them back on vcm. The cm_step bench reads the gain within
+       0.037 dB of its value before a +300 or -300 mV step, after one trip, at the five corners
+       in both modes.
+     - cm_step bench, rows cm_step_wb, cm_step_lp, cm_step_trips
+     - met
+
+Lesser points of the same review: the datasheet now says that a lead pulled away looks like a
+quiet trace, so the SoC needs its own lead-off detection, and that iref must run before rst_n is
+released. A change of the mode pin now starts recover's hold (row mode_change_offset). The
+operating point at 27 and 37 C is in the section above and in doc/failures.rst ("Operating point
+not solved at tt and 27 or 37 C").
+
 Records outside CI
 ------------------
 

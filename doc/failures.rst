@@ -400,6 +400,106 @@ element's file. The bench now counts only capacitors on the array's nodes, with 
 leaves out a stretcher, and adds the element file's other subcircuits to its block deck as it
 does to its channel deck. One attempt.
 
+Recovery locked by the release's sample (DR-26)
+-----------------------------------------------
+
+Every release of the settle switches stored the electrodes' instantaneous input on Cin, and out
+kept a hundred times that value: under a 5 mV-peak 50 Hz sine recover tripped again on the next
+crest, every 10 ms, for as long as the sine lasted. The restore block (spice/restore.spice)
+follows every release of settle_all with an NMOS and a PMOS element across Cf and a copy from p
+to vcm, whose gates ramp from replicas to the rails so the elements fade over about 100 ms at tt.
+What failed on the way, as the block's comments record from ``signoff sim`` runs before commit
+b64d52d:
+
+1. Equal gate capacitors for the two elements left out's mean 14 to 19 mV low at tt, and the PMOS
+   gate ramped 1.33 times faster, the ratio of the two slope factors, left it 72 to 83 mV high. A
+   gp capacitor 6% smaller than gn's leaves it within 5 mV at tt.
+2. An lvt mirror for the gp ramp current: its off current at 85 C is as large as its 8 pA, which
+   doubled the ramp at ff_hot. It is a standard-Vt mirror now.
+3. Elements whose diffusions sat on p and n: at 85 C an n+ junction there leaks 0.2 pA, which
+   moved out by hundreds of millivolts. The elements now reach p and n through lvt isolators in a
+   well on vcm, which the phase turns off with them.
+
+The chatter bench (a 5 mV-peak 50 Hz sine throughout, a lasting 300 mV step at a crest, and an
+rst_n pulse released at a crest) then counted no fire after the step's trip or after the rst_n
+release at the five corners in both modes, and out's mean at the end of each restore phase was
+within 24.2 mV of vdd/2 (``signoff sim`` on the working tree before commit e2e8444).
+
+Element bias with no start-up (DR-27)
+-------------------------------------
+
+prbias's reference node charged only on junction leakage, so after power-up it stayed far below
+vcm and the element's gate at vdd through every transient row at tt and ss_cold. While the
+register's settle is asserted, a T-switch now makes prbias's amplifier a follower that holds
+the node on vcm (commit 316f3b2). Two attempts came first, in runs before that commit:
+
+1. A switch from the reference node to vcm: the node started on vcm, but the amplifier, with its
+   input tied, railed the gate, which was left 491 mV above vcm 1 ms after the release against
+   253 mV at its operating point.
+2. A longer prbias input pair (1/16 um) for more gain gave no better start and overshot at
+   ff_hot.
+
+The start-up bench reads the node within 2.3 to 3.9 mV of vcm 1 ms after the power-up release
+and within 3.9 to 4.4 mV after the rst_n pulse that follows a step from 1.62 to 1.98 V, at the
+five corners (``signoff sim`` before commit e2e8444); the row's limit is 5 mV. The review's own
+measure, the gate within 20 mV of its operating value 1 ms after the release, is met at ff_hot
+(within 3 mV) but not at tt, where the gate is about 35 mV short of its value 2.8 ms later, or at
+ss_cold, where its operating value is set by the simulator's gmin.
+
+Hold that depended on the trip (DR-29)
+--------------------------------------
+
+A marginal low-edge crossing held settle for 1.05 ms against 3.2 ms for a hard trip, because the
+pull-ups filled the hold capacitor only while the comparator was tripped. Attempts, in runs
+before commit 7bbf285:
+
+1. A cross-coupled latch that held the pull-up on: at ss_cold, on 10 us steps, either state
+   solved a step that long, so the latch flipped by itself, the channel fired after every
+   release, and the function bench ran past its ten minutes.
+2. The latch set by the mode edge and by its own state at power-up: the hold that followed
+   outlasted the rst_n pulse, so every bench released near 2.8 ms instead of 220 us. The
+   register's settle now blocks every trip (commit f164944).
+3. The recover bench on the trapezoidal rule: ringing on holdb, on 30 us steps late in a hold,
+   ended the hold after the mode edge 0.28 ms early at tt. The bench runs on gear.
+
+A starved inverter now stretches each trip by about 4 us, which fills the hold capacitor to vdd
+however short the trip, with no state to flip. The recover bench trips each edge with a 1 us
+spike as well as its ramps; the holds over the five corners and both supplies run from 3.2 to
+4.2 ms.
+
+Settle forcing in the shared bias (DR-28)
+-----------------------------------------
+
+The low-power forcing during settle sat in the bias block that a second channel would share.
+Dropping the forcing was tried first: with the wide-band currents the settle loop had 45.5
+degrees at ss_cold_rc_low, below the 55 of pm_settle. The mode gate and every mode-dependent line
+moved into a distributor of the channel's own (commit 37aaa1c), so the forcing reaches this
+channel's op-amp alone, with 61.3 degrees at ss_cold_rc_low.
+
+Common mode held by the electrodes (DR-32)
+------------------------------------------
+
+A lasting +300 mV common-mode step at ss_cold left p 292 mV above vcm and the gain 0.36 dB low,
+with recover idle, since out stays near vdd/2. The common-mode watch (spice/cmwatch.spice)
+trips recover when p and n stay outside 2/22 of vdd about vcm for 8 to 30 ms. The same step with
+the watch's trip unwired, on a working tree before commit 77fe9ef, read 0.359 dB at ss_cold; with
+it the cm_step bench read at most 0.037 dB (ff_hot_rc_high, low-power) over the five corners,
+both modes and both signs, each after one trip.
+
+Benches inside the restore phase
+--------------------------------
+
+The restore phase follows the power-up release too, and for up to 130 ms its elements take part
+of any signal. Three places measured inside it:
+
+1. The function bench fitted its gains from 5 ms after the release and read 35.9 and 36.9 dB at
+   tt. It now fits from 75 ms after each release (commit df192fc), where the phase's
+   small-signal corner is below 0.01 Hz: 39.96 and 39.98 dB at tt.
+2. The production vectors stepped atb 4 ms after the release, and the wide-band gain through
+   injection read -61.7 dB. The steps now come 100 ms after each release (commit c82da62).
+3. mode_change_offset was reported as not measured, because signoff took 1.2 mV for a value in
+   the wrong unit; the function bench now lists it in as_printed.
+
 CI time and make typical in CI
 ------------------------------
 

@@ -15,11 +15,13 @@ on an analog test bus.
  inn --||Cin-- n --+--||Cf---------------------------------------+
                    +--pseudo-resistor----------------------------+
                    +--||Ctest-- test switch -- vcm or atb
- settle T-switches sit across both pseudo-resistors
+ settle T-switches sit across both pseudo-resistors; restore elements across Cf and from p to
+ vcm fade over about 100 ms after every release of the switches
 
- iref --> bias (cascoded mirror, vcm) --> distributor (mode, settle) --> op-amp currents
- mode, settle --> distributor
- test_clk, test_data, rst_n --> mode_reg --> short, inject, monitor, settle
+ iref --> bias (cascoded mirror, vcm) --> distributor (mode, settle_all) --> op-amp currents
+ out, mode edge, cmwatch (p, n) --> recover --+
+ test_clk, test_data, rst_n --> mode_reg -----+--> settle_all --> settle switches, restore
+                                mode_reg --> short, inject, monitor
 ```
 
 ## Results
