@@ -14,8 +14,10 @@ TYPICAL_CHANNEL    = ac noise loop bias cm_range function inject supply isolatio
                      overload step startup chatter sine_crest cm_step model logic_sim logic_flow
 TYPICAL_BOTH_MODES = cmrr dc_hold
 TYPICAL_OPAMP      = opamp_loop
-TYPICAL_CORES     ?= $(shell nproc)
-SIGNOFF_CORES     ?= $(shell nproc)
+# nproc reports OMP_NUM_THREADS when it is set, and CI sets it to 1 for NumPy's sake
+CORES             := $(shell env -u OMP_NUM_THREADS nproc)
+TYPICAL_CORES     ?= $(CORES)
+SIGNOFF_CORES     ?= $(CORES)
 
 .PHONY: all spice flow model test signoff check typical records records-model production-test
 

@@ -187,9 +187,9 @@ def test_bad_vector_file_exits_2(name, message, tmp_path):
 
 def test_short_reset_cannot_be_measured(tmp_path):
     text = NOMINAL.read_text()
-    assert text.count("8.42e-3       rst_n      1.8") == 1
+    assert text.count("105.44e-3     rst_n      1.8") == 1
     vectors = tmp_path / "short_reset.vec"
-    vectors.write_text(text.replace("8.42e-3       rst_n      1.8", "8.3e-3        rst_n      1.8"))
+    vectors.write_text(text.replace("105.44e-3     rst_n      1.8", "105.33e-3     rst_n      1.8"))
     result = run_cli(vectors, "--out", tmp_path / "run")
     assert result.returncode == 2
     assert "the channel needs 200 us" in result.stderr

@@ -73,7 +73,9 @@ def function_plot(spec, path, source):
     time, differential, out = table[:, 0], table[:, 1], table[:, 2]
     # each segment less its own mean, since the output's DC level moves with the mode
     relative = np.full_like(out, np.nan)
-    for start, stop, fit_start in ((0, 57.5e-3, 5e-3), (57.5e-3, 120e-3, 67.5e-3), (120e-3, 1.0, 142.5e-3)):
+    # the segments of benches/function.sp: wide-band, low-power after the mode change, inputs
+    # shorted; each mean is taken where the bench fits, after the restore phase
+    for start, stop, fit_start in ((0, 127.5e-3, 75e-3), (127.5e-3, 262.5e-3, 210e-3), (262.5e-3, 1.0, 285e-3)):
         segment = (time >= start) & (time < stop)
         relative[segment] = out[segment] - np.mean(out[segment & (time >= fit_start)])
     figure, axes = plt.subplots(figsize=SIZE)
@@ -81,7 +83,7 @@ def function_plot(spec, path, source):
               label="out less its mean in each segment (mV)")
     axes.plot(1e3 * time, 1e3 * 100 * differential, color="tab:gray", linewidth=0.8,
               label="100 x electrode difference (mV)")
-    for edge, text in ((57.5, "low-power"), (120.0, "inputs shorted")):
+    for edge, text in ((127.5, "low-power"), (262.5, "inputs shorted")):
         axes.axvline(edge, color="k", linewidth=0.5)
         axes.text(edge + 1, 4.2, text, fontsize=7)
     axes.set_xlabel("Time (ms)")
