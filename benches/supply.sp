@@ -1,13 +1,15 @@
-Supply current and output offset of the whole channel, logic idle after the settle pulse
+Supply current and output offset of the whole channel, register held idle after the settle pulse
 * MODELS AND CELLS
 .include ../spice/biopreamp.spice
-.include channel_powered_dc.inc
+.include channel_held_dc.inc
 
 * LOGIC INPUTS
 vmodesrc modesrc 0 {mode*vdd}
-vrstsrc rstsrc 0 pwl(0 0 220u 0 220.001u {vdd})
-vclksrc clksrc 0 pwl(0 0 1 0)
-vdatasrc datasrc 0 pwl(0 0 1 0)
+* The register is held: its settle output follows rst_n, released at 220 us.
+vsettlesrc settlesrc 0 pwl(0 {vdd} 220u {vdd} 220.001u 0)
+vshortsrc shortsrc 0 0
+vinjectsrc injectsrc 0 0
+vmonitorsrc monitorsrc 0 0
 
 * ELECTRODES
 rep half inp 10k
