@@ -26,14 +26,15 @@ cen en inn 47n
 * drift term takes the rest of the phase's slow return. The shorted output from 285 to 337.5 ms
 * is written beside the low-power output of three periods earlier, so the fit of one against the
 * other is the shorted gain less the low-power gain.
-* The 50 us step limit, 500 steps a period at 40 Hz, moved no figure by more than 0.1 dB
-* against 20 us at tt.
+* The 100 us step limit, 250 steps a period at 40 Hz, moved gain_db by less than 0.001 dB,
+* short_residual_db by 0.04 dB and mode_offset_mv by 0.013 mV against 50 us at tt, and took two
+* thirds of the time; 50 us had moved no figure by more than 0.1 dB against 20 us at tt.
 * The output offset after the mode change is the mean of out less vdd/2 over the 40 Hz period
 * centred 50 ms after it, preset far out of range and checked after its meas.
 .save v(ep) v(en) v(out) v(half)
 .control
 set wr_singlescale
-tran 10u 337.5m 0 50u
+tran 10u 337.5m 0 100u
 let out_mean = 1e9
 meas tran out_mean avg v(out) from=165m to=190m
 let half_mean = 1e9

@@ -43,11 +43,12 @@ rpark parked atb 1k
 * electrode step at 150 ms, the atb step at 162 ms. The windows are kept close to the steps because
 * the high-pass droop is not the same for the two steps and is large at ff_hot.
 * The 50 us step limit moved gain_delta_db by less than 0.001 dB against 20 us (tt and ff_hot,
-* both modes); the enable edges still get their own short steps.
+* both modes), and 250 us by less than 0.002 dB against 50 us at the five corners in both modes,
+* in two thirds of the time; the enable edges still get their own short steps.
 .save v(out)
 .control
 set wr_singlescale
-tran 10u 166m 0 50u
+tran 10u 166m 0 250u
 linearize v(out)
 wrdata inject.txt v(out)
 .endc

@@ -24,12 +24,14 @@ cen en inn 47n
 * The baseline is the mean of out over 145 to 150 ms, and the mean over 5 ms from 150 ms after the
 * later of the pulse's end and the release of recover is set against it.
 * The 100 us step limit moved no figure by more than 0.5 uV against 20 us (tt, every row) and
-* halves the run; the pulse edges and recover's edges still get their own short steps.
+* halved the run. 500 us moved pace_large, pace_medium, pace_small, clip_wb and clip_lp by at
+* most 0.37 uV against 100 us at the five corners and took a fifth less time; the pulse edges and
+* recover's edges still get their own short steps.
 .save v(ep) v(en) v(out) v(xdut.xrecover.fire)
 .csparam supply = {vdd}
 .control
 set wr_singlescale
-tran 10u 315m 0 100u
+tran 10u 315m 0 500u
 linearize v(ep) v(en) v(out) v(xdut.xrecover.fire)
 let drive = v(ep) - v(en)
 let fire = v(xdut.xrecover.fire)/supply
