@@ -49,8 +49,19 @@ test: spice
 # every configuration in signoff/, the included limits and corners aside
 CONFIGS = $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 
+# The configurations run side by side, each into its own log, which is printed when all have
+# ended: the op-amp's takes about a minute and a half on two or three cores, which would otherwise
+# follow the channel's on an idle machine.
 signoff: spice
-	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(SIGNOFF_CORES) $$config || status=1; done; exit $$status
+	@mkdir -p build/signoff; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run -j $(SIGNOFF_CORES) $$config > build/signoff/$$name.out 2>&1; \
+		  echo $$? > build/signoff/$$name.status ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		cat build/signoff/$$name.out; \
+		[ "$$(cat build/signoff/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 check: test signoff
 	@echo "Open items (signoff/pending):"

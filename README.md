@@ -126,7 +126,9 @@ doc/model_records.rst the model's long records.
 ## Commands
 
 Run every bench of every configuration at the typical corner, in both modes where a bench has
-them, and print its figures (CI runs it too):
+them, and print its figures (CI does not run it, since the sign-off runs the same benches at tt
+and the two together would take CI past 30 minutes; tests/test_typical.py checks that it names
+every bench):
 
     make typical
 
