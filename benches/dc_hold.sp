@@ -10,9 +10,10 @@ Operating point of the channel in normal mode, settle switches open, no stand-in
 * At room temperature p, n and the elements' inner nodes hang on femtoamperes, and Newton needs
 * more than its default 100 iterations from the first guess; gmin and source stepping do not
 * reach the point at all. With the restore block and the common-mode watch in the channel, 26 of
-* the 180 runs at tt and 27, 37 or 60 C fell back at 1000 iterations, one of them at 60 C; at 5000
-* 20 of those converged and the 154 others gave the same figures.
-.option itl1=5000
+* the 180 runs at tt and 27, 37 or 60 C fell back at 1000 iterations, one of them at 60 C. At 2000
+* 10 fall back, none at 60 C, and the runs that converged before give the same figures; 5000
+* left 6 but took half as long again over the 180 runs, which CI's time could not afford.
+.option itl1=2000
 
 * ELECTRODES
 rep half inp 10k
