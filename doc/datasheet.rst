@@ -108,9 +108,10 @@ each configuration left in build/signoff. Each row gives the least, the typical 
 greatest value over its corners and samples. The source column says whether the figure comes
 from the schematic, from the channel with the op-amp's extraction, or from the model bench.
 Every row is met except the two operating-point rows at tt and 27 or 37 C (dc_hold_room and its
-convergence row). There ngspice finds no operating point in 12 of the 120 mismatch runs, and the
-figure of its transient fallback (up to 127 mV) stands for them; the 108 runs that converge hold
-out within 12.1 mV of vdd/2, and in the 120 s transient records at 37 C out stays within 18.5 mV.
+convergence row). There ngspice finds no operating point in 10 of the 120 mismatch runs, and the
+figure of its transient fallback (up to 638 mV) stands for them; the 110 runs that converge hold
+out within 14.2 mV of vdd/2 (CI run at e59f408). The 120 s transient records at 37 C, run on an
+earlier channel before issue 16, kept out within 18.5 mV.
 
 .. include:: datasheet_table.rst
 
@@ -137,13 +138,14 @@ release are high-passed; a measurement through the test port waits 100 ms after 
 **Overload recovery.** The channel restores itself. When out leaves a window of 9/22 of vdd about
 vcm (0.66 V at 1.62 V, 0.81 V at 1.98 V), recover closes the settle switches at once and holds
 them for 3.2 to 4.2 ms after out last left the window, then opens them as after a settle pulse
-(recover bench at the five corners on 1.62 and 1.98 V, CI run at 9fce4a2). A 5 mV signal never
+(recover bench at the five corners on 1.62 and 1.98 V, CI run at e59f408). A 5 mV signal never
 trips it. While recover holds, out sits near vdd/2 and carries no signal, so the SoC sees a flat
 stretch of a few milliseconds after a pacemaker pulse, a clipping artefact or a re-seated
 electrode. A pulse of up to 2 ms trips recover at its leading edge, and the switches open at least
 1 ms after its trailing edge, once the electrodes have given back the input capacitors' charge.
-The baseline then returns within 34 uV input-referred of its level before a 700 mV, 2 ms pulse
-(overload bench at the five corners in the CI run at 9fce4a2). A pulse longer than the hold trips
+Once the restore phase that follows the release is over, the baseline is within 6.3 uV
+input-referred of its level before a 700 mV, 2 ms pulse (overload bench, 150 ms after recover's
+release, at the five corners in the CI run at e59f408). A pulse longer than the hold trips
 recover again at its trailing edge, but one of 2.4 to 4.2 ms, longer than a pacemaker's, can end
 less than 1 ms before the switches open and leave a larger step. No register bit shows a recovery;
 the SoC can see it as out resting at vdd/2. The model has no recovery.

@@ -8,7 +8,7 @@ we made, the run or test that covers it and where it stands now. Figures of a he
 from ``signoff sim`` on the schematic before its fix, at the corner named. Those of the fixed
 design come from the run of ``.ci/run`` in a clean clone at commit 971d68e, with the op-amp
 extracted, unless a row names another run. The README's results now come from the CI run at
-9fce4a2.
+e59f408.
 
 Findings
 --------
@@ -310,9 +310,9 @@ ran (doc/failures.rst, "CI time and make typical in CI").
        failed run or a miss that is not pending fails it; a test checks that it names every
        bench, and CI runs it.
      - tests/test_typical.py, .ci/run
-     - met: make typical at 27b562f in a clean clone ended with exit 0, and so did the CI run
-       at 9fce4a2, which runs it; the CI run at 6eabe67 had failed on it before the verdict was
-       added
+     - met until issue 16: make typical at 27b562f in a clean clone ended with exit 0, and so did
+       the CI run at 9fce4a2, which ran it. Since issue 16 CI no longer runs it (DR-31): the
+       test still checks its bench list and its verdict, but no CI run shows that it runs
 
 Review of the operating-point and recovery work
 -----------------------------------------------
@@ -389,13 +389,15 @@ so, and from the clean-clone CI run named at the end of this section otherwise.
      - CI ran 102 minutes on an 8-core 2.0 GHz machine and failed: every function run crossed
        its 10-minute limit, with make typical beside the sign-off.
      - major
-     - Every time-out is a hang guard of 30 minutes. make typical runs after the sign-off on
-       every core, and the sign-off takes all cores but the tests' one. The transient benches
-       whose rows need the register's state hold its outputs (benches/channel_held.inc), which
-       made the chatter deck 4.6 times faster with the same figures; the function bench keeps
-       the register and its frames at every corner.
+     - Every time-out is a hang guard of 30 minutes. The sign-off takes every core, with the
+       tests beside it and the two configurations side by side, and make typical, which repeats
+       every bench at tt, is left out of CI. The benches whose rows need the register's state
+       hold its outputs (benches/channel_held.inc, channel_held_dc.inc), which made the chatter
+       deck 4.6 times faster and the supply deck three times, with the same figures; the
+       function bench keeps the register and its frames at every corner.
      - .ci/run, Makefile
-     - see the CI run below
+     - met on this machine: the clean-clone run at e59f408 took 27.2 minutes on 8 cores and
+       ended with exit 0; no run on a slower machine was made
    * - DR-32
      - A lasting common-mode step on both electrodes set the op-amp's input common mode for
        hours: at ss_cold +300 mV left p 292 mV above vcm and the gain 0.36 dB low.
@@ -406,6 +408,14 @@ so, and from the clean-clone CI run named at the end of this section otherwise.
        in both modes.
      - cm_step bench, rows cm_step_wb, cm_step_lp, cm_step_trips
      - met
+
+The clean-clone CI run at e59f408, with an empty HOME on 8 cores, ended with exit 0 in 27.2
+minutes: SIGNOFF OPEN for the channel, whose only open rows are dc_hold_room and its convergence
+row in signoff/pending, with the five planted faults caught, and SIGNOFF PASS for the op-amp. It
+reads chatter_step and chatter_reset 0, restore 24.2 mV, quiet_sine_crest 0, startup_release
+3.88 mV, startup_step 4.01 mV, cm_step_wb 0.027 dB, cm_step_lp 0.037 dB, cm_step_trips 1,
+pm_settle 61.3 degrees, recover_hold 3.23 to 4.18 ms and mode_change_offset 3.03 mV, each the
+worst over its corners and modes.
 
 Lesser points of the same review: the datasheet now says that a lead pulled away looks like a
 quiet trace, so the SoC needs its own lead-off detection, and that iref must run before rst_n is

@@ -331,6 +331,26 @@ converged before, now falls back too, and make typical prints it with op_converg
 timer's reference chain fed from pb instead, the same case converged, so the cause is again the
 solver's path and not the circuit.
 
+9. The transient of issue 16, part 6: ngspice's transient operating point of 1e5 s from the
+   all-zero start took 18 to 24 minutes a run. benches/hold_days.sp instead solves the settled
+   state (settle asserted), releases settle at 200 us and runs 1e5 s, about ten times the
+   longest time constant on p and n at 27 C, and reads out's end state and its movement over
+   the last tenth. HOLDDAYS_RESULT
+
+Issue 16 put the restore block and the common-mode watch into the channel. In the clean-clone
+run at 18955c2 26 of the 180 runs at tt fell back at 1000 Newton iterations, 25 of the 120 at 27
+and 37 C (up to 638 mV) and one of the 60 at 60 C, which failed dc_hold_tt_converged, a row that
+is not pending. Attempts, each on those 180 runs' decks from that CI run:
+
+10. 5000 iterations: 6 of the 180 fell back, none at 60 C, and the runs that had converged gave
+    the same figures to the last digit; but the 300 operating points took about 4,000
+    core-seconds in the next CI run against 2,300, which took CI past 30 minutes.
+11. Nodesets on the common-mode watch's qualify nodes at their idle 0 V: 12 of the 26 then
+    converged, with 5000 iterations 22; at 1000 iterations over all 180, 35 fell back. Not kept.
+12. 2000 iterations: 10 of the 180 fall back, all at 27 or 37 C, none at 60 C, at 8.5 s a run
+    against 6.6 s at 1000, and the runs that converged at 1000 give the same figures. Kept
+    (commit e59f408).
+
 Recover broke the channel's operating point
 -------------------------------------------
 
@@ -486,6 +506,34 @@ the watch's trip unwired, on a working tree before commit 77fe9ef, read 0.359 dB
 it the cm_step bench read at most 0.037 dB (ff_hot_rc_high, low-power) over the five corners,
 both modes and both signs, each after one trip.
 
+Figures moved by the element's start-up, the restore phase and the common-mode watch
+-------------------------------------------------------------------------------------
+
+Worst figures of the clean-clone CI run at e59f408 against those of the run at 9fce4a2, before
+issue 16 (doc/datasheet_table.rst holds every row of the new run). Since the start-up, every
+transient row runs with the feedback element on; since the restore phase, the transient benches
+start their events 150 ms after the power-up release, and the overload rows read the baseline
+150 ms after recover's release instead of 50 ms.
+
+- Output offset after the settle pulse, 30 samples: 34.8 to 3.6 mV; at the crossings 12.7 to
+  0.75 mV; with atb at a rail 17.8 to 1.2 mV. The supply bench's window, 3 to 5 ms after the
+  pulse, lies inside the restore phase, whose element across Cf holds out on n. At nominal
+  matching the means over 150 to 152 ms differed by at most 0.59 mV; the mismatch samples were
+  not run to 150 ms.
+- Baseline after a 700 mV pacemaker pulse: 33.8 to 6.3 uV; after 100 mV 11.6 to 0.94 uV; after
+  a clipping 20 mV pulse 11.1 to 1.1 uV; after 2 mV, 0.1 ms, which does not trip recover, 1.30 to
+  3.6 uV. After a 5 mV pulse 1.22 to 3.8 uV. Output shift after a lasting 300 mV step: 4.99 to
+  0.39 mV.
+- Output mean shift under the 5 mV sine: 3.3 and 3.6 mV to 5.8 and 6.1 mV (limit 10).
+- Input noise: 4.06 to 4.32 uVrms wide-band and 3.64 to 3.92 uVrms low-power at ff_hot, from
+  the restore block's isolator junctions on p and n, which the noise bench counts.
+- Test-injection gain against electrode gain: 0.015 and 0.021 dB to 0.069 and 0.074 dB at
+  ff_hot.
+- Own operating point: 12.5 to 16.4 mV at ff_hot over 30 samples and 14.2 to 18.9 mV at tt and
+  60 C; at 27 and 37 C 10 of the 120 runs fall back, up to 638 mV, against 12 up to 127 mV.
+- Supply current: 44.6 to 45.2 uA wide-band; low-power stays at 19.5 uA.
+- Transient CMRR with 100 mV of common mode, wide-band: 75.3 to 73.2 dB.
+
 Benches inside the restore phase
 --------------------------------
 
@@ -589,6 +637,47 @@ the number of runs the rows ask for (180 mismatch transients for out_offset, 300
 for dc_hold, 180 AC runs for the CMRR rows), from make typical repeating every bench at tt, or
 from the register's frames, which attempts 6 and 7 show cannot be made cheaper without losing
 bits at ff_hot. No row is given fewer samples to save time.
+
+Issue 16 added the chatter, crest-release, start-up and common-mode step rows, and the restore
+phase made every transient bench wait about 150 ms after its release. Attempts on the time:
+
+9. The transient benches whose rows need the register's state and not its frames hold its
+   outputs through kit inverters (benches/channel_held.inc): the chatter deck took 56 s at tt
+   against 259 s with the register, with restore_mean_mv within 0.02 mV, and the start-up deck
+   gave the same reference-node figures within 0.001 mV. The function bench keeps the register
+   and loads a real frame at every corner.
+10. make typical ran after the sign-off instead of beside it. The first clean-clone run of that
+    (commit 2f412d2) was stopped after 4 minutes: nproc reports OMP_NUM_THREADS, which .ci/run
+    sets to 1, so the sign-off ran on one core. The cores are now counted with it unset.
+11. The clean-clone run at 18955c2, with an empty HOME on 8 cores, took 40.1 minutes (2,405 s)
+    and ended with exit 2 before make typical: the channel's rows took 2,072 s and its faults
+    212 s, and one of the 60 operating points at tt and 60 C fell back (dc_hold_tt_converged).
+    The runs' own times summed to 14,114 s (supply 3,310, dc_hold 2,284, function 1,621, overload
+    1,060, cmrr 998, cm_step 886, cm_range 884). Four changes followed. The supply bench holds
+    the register too (benches/channel_held_dc.inc): a run at tt took 3.3 s alone, with the same
+    idd_ua and out_offset_mv to five figures at the five corners. The function bench's step
+    limit went from 50 to 100 us (two thirds of the time, gain_db within 0.001 dB at tt), the
+    overload bench's from 100 to 500 us and the inject bench's from 50 to 250 us (a fifth and a
+    third less, figures within 0.37 uV and 0.002 dB at the five corners). 500 us in the pulse,
+    step and isolation benches saved under 10% and was not kept, and KLU in dc_hold saved 19% but
+    lost the operating point in one of 32 runs, so it was not kept either. The planted
+    monitor_wide_gate fault, whose faulted runs with atb at vdd took 150 to 170 s, the longest of
+    CI's tail, is judged with atb at 0 V, where it fails as well. The two configurations run side
+    by side on every core, with the tests beside them.
+12. make typical, which repeats every bench at tt, is left out of CI: with it the run would have
+    taken about 6 minutes more on top of the rows.
+13. The clean-clone run at 7ca1b27 took 30.5 minutes (1,828 s) and ended with exit 0: SIGNOFF
+    OPEN for the channel with only the two dc_hold_room rows open, and SIGNOFF PASS for the
+    op-amp. Its operating points, at 5000 Newton iterations, took 13.4 s a run against 7.6 s, so
+    the bench went to 2000 (the note "Operating point not solved at tt and 27 or 37 C" above,
+    attempts 10 to 12).
+
+The clean-clone run at e59f408, with an empty HOME and ../shared beside the clone on 8 cores,
+took 27.2 minutes (1,630 s) and ended with exit 0: the build about a minute, the tests 8.6
+minutes (258 passed) beside the rest, the channel's rows 1,521 s and its faults 50 s, with the
+op-amp's configuration (SIGNOFF PASS, 85 s of rows) beside them. The channel ended SIGNOFF OPEN,
+77 of 79 row items, the two open ones the dc_hold_room rows of signoff/pending, and 5 of 5
+faults caught. Both lock items passed.
 
 Simulation
 ----------

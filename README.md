@@ -26,96 +26,104 @@ on an analog test bus.
 
 ## Results
 
-All figures are from one run of `.ci/run` (`make -j3 check typical`) in a clean clone at commit
-9fce4a2 with an empty HOME, in 29.5 minutes on 8 cores. The op-amp is simulated as its Magic
-extraction (capacitance only) in every channel bench, and the other blocks as schematics with
-estimated wire and bottom-plate loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C)
-and ff_hot (1.98 V, 85 C), with resistors and capacitors at their matching corners, and two
-crossings with the passives against the process: ff_hot_rc_high and ss_cold_rc_low. Each figure
-is the worst over the corners. CMRR is the worst of 30 fixed-seed mismatch samples at tt, ss_cold
-and ff_hot, and the margin is the figure's distance from its limit.
+All figures are from one run of `.ci/run` (`make -j2 check`) in a clean clone at commit e59f408
+with an empty HOME, in 27.2 minutes on 8 cores. The op-amp is simulated as its Magic extraction
+(capacitance only) in every channel bench, and the other blocks as schematics with estimated wire
+and bottom-plate loads. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot
+(1.98 V, 85 C), with resistors and capacitors at their matching corners, and two crossings with
+the passives against the process: ff_hot_rc_high and ss_cold_rc_low. Each figure is the worst over
+the corners. CMRR is the worst of 30 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and
+the margin is the figure's distance from its limit.
 
 | Row | Specification limit | Figure | Worst at | Margin | Plan target |
 |---|---|---|---|---|---|
-| Whole channel gain, transient, tt | 39.5 to 40.5 dB | 39.97 dB | tt | 0.47 dB | 40 +/- 0.15 dB |
-| Whole channel gain, transient | 39.5 to 40.5 dB | 39.93 dB | ff_hot_rc_high | 0.43 dB | 40 +/- 0.15 dB |
+| Whole channel gain, transient, tt | 39.5 to 40.5 dB | 39.96 dB | tt | 0.46 dB | 40 +/- 0.15 dB |
+| Whole channel gain, transient | 39.5 to 40.5 dB | 39.92 dB | ff_hot_rc_high | 0.42 dB | 40 +/- 0.15 dB |
 | Midband gain, wide-band | 39.5 to 40.5 dB | 39.97 dB | ff_hot | 0.47 dB | 40 +/- 0.15 dB |
 | Midband gain, low-power | 39.5 to 40.5 dB | 39.93 dB | ff_hot_rc_high | 0.43 dB | 40 +/- 0.15 dB |
-| Lower corner, wide-band | at most 0.5 Hz | 0.245 Hz | ff_hot | 0.255 Hz | 0.3 Hz at ff_hot |
-| Lower corner, low-power | at most 0.5 Hz | 0.245 Hz | ff_hot | 0.255 Hz | 0.3 Hz at ff_hot |
+| Lower corner, wide-band | at most 0.5 Hz | 0.243 Hz | ff_hot | 0.257 Hz | 0.3 Hz at ff_hot |
+| Lower corner, low-power | at most 0.5 Hz | 0.242 Hz | ff_hot | 0.258 Hz | 0.3 Hz at ff_hot |
 | Upper corner, wide-band | at least 2 kHz | 2.56 kHz | ff_hot_rc_high | 0.56 kHz | 4 kHz |
 | Upper corner, low-power | at least 250 Hz | 855 Hz | ff_hot_rc_high | 605 Hz | 1 kHz |
-| Input noise, wide-band, 0.5 Hz to 2 kHz | at most 5 uVrms | 4.06 uVrms | ff_hot | 0.94 uVrms | 3.5 uVrms |
-| Input noise, low-power, 0.5 to 250 Hz | at most 5 uVrms | 3.64 uVrms | ff_hot | 1.36 uVrms | 3.5 uVrms |
+| Input noise, wide-band, 0.5 Hz to 2 kHz | at most 5 uVrms | 4.32 uVrms | ff_hot | 0.68 uVrms | 3.5 uVrms |
+| Input noise, low-power, 0.5 to 250 Hz | at most 5 uVrms | 3.92 uVrms | ff_hot | 1.08 uVrms | 3.5 uVrms |
 | Loop phase margin, wide-band | at least 55 deg | 89.9 deg | ss_cold_rc_low | 34.9 deg | 70 deg |
 | Loop phase margin, low-power | at least 55 deg | 90.0 deg | ss_cold_rc_low | 35.0 deg | 70 deg |
 | Margin difference between modes (stretch) | at most 5 deg | 0.30 deg | ff_hot_rc_high | 4.70 deg | |
-| CMRR at 50 Hz, wide-band | at least 60 dB | 73.7 dB | ss_cold | 13.7 dB | 70 dB |
-| CMRR at 50 Hz, low-power | at least 60 dB | 77.4 dB | ss_cold | 17.4 dB | 70 dB |
-| Test gain less electrode gain, wide-band | within 0.2 dB | 0.015 dB | ff_hot | 0.185 dB | 0.05 dB |
-| Test gain less electrode gain, low-power | within 0.2 dB | 0.021 dB | ff_hot | 0.179 dB | 0.05 dB |
-| Supply current at 1.8 V and 27 C, wide-band | at most 120 uA | 44.6 uA | ff process | 75.4 uA | 60 uA |
+| CMRR at 50 Hz, wide-band | at least 60 dB | 73.6 dB | ss_cold | 13.6 dB | 70 dB |
+| CMRR at 50 Hz, low-power | at least 60 dB | 77.5 dB | ss_cold | 17.5 dB | 70 dB |
+| Test gain less electrode gain, wide-band | within 0.2 dB | 0.069 dB | ff_hot | 0.131 dB | 0.05 dB |
+| Test gain less electrode gain, low-power | within 0.2 dB | 0.074 dB | ff_hot | 0.126 dB | 0.05 dB |
+| Supply current at 1.8 V and 27 C, wide-band | at most 120 uA | 45.2 uA | ff process | 74.8 uA | 60 uA |
 | Supply current at 1.8 V and 27 C, low-power | at most 50 uA | 19.5 uA | ff process | 30.5 uA | 25 uA |
 | Op-amp phase margin alone, both feedback states (signoff/opamp.toml) | at least 55 deg | 61.3 deg | ss_cold_rc_low | 6.3 deg | |
 | Model midband gain less transistor gain, wide-band | within 0.2 dB | 0.0024 dB | ff_hot | 0.198 dB | |
-| Model midband gain less transistor gain, low-power | within 0.2 dB | 0.0030 dB | ff_hot | 0.197 dB | |
+| Model midband gain less transistor gain, low-power | within 0.2 dB | 0.0031 dB | ff_hot | 0.197 dB | |
 | Mode register bench, failed checks (RTL and synthesised netlist) | 0 | 0 | | | |
 | Mode register reset test, unknown outputs | 0 | 0 | | | |
 | Routed mode register, setup slack at slow and fast corners | at least 0 ns | 17.34 ns | slow | 17.34 ns | |
 | Routed mode register, hold slack at slow and fast corners | at least 0 ns | 0.113 ns | fast | 0.113 ns | |
 | Routed mode register, routing DRC and antenna violations | 0 | 0 | | | |
 
-The lower corners, noise and CMRR moved from the first channel's with the feedback element of
-issue 10, which holds the channel's own operating point at the hot corners (doc/design_review.rst,
-DR-20).
+The noise and the test-injection difference moved with the restore block of issue 16, whose
+isolators add junctions on p and n (doc/failures.rst, "Figures moved by the element's start-up,
+the restore phase and the common-mode watch").
 
 Rows of the project's own (all of them, with least, typical and greatest values, are in the
 datasheet's table, doc/datasheet_table.rst):
 
 | Row | Limit | Figure | Worst at | Margin |
 |---|---|---|---|---|
-| Output offset from vdd/2 after the settle pulse, 30 samples at tt, ss_cold, ff_hot | at most 50 mV | 34.8 mV | ff_hot, low-power | 15.2 mV |
-| Output offset at the passive crossings | at most 50 mV | 12.7 mV | ff_hot_rc_high, low-power | 37.3 mV |
-| Lower corner at ff_hot on a 1.62 V supply | at most 0.5 Hz | 0.254 Hz | wide-band | 0.246 Hz |
-| Residual gain with the inputs shorted | at most -30 dB | -34.6 dB | ss_cold | 4.6 dB |
+| Output offset from vdd/2 after the settle pulse, 30 samples at tt, ss_cold, ff_hot | at most 50 mV | 3.64 mV | ss_cold, low-power | 46.4 mV |
+| Output offset at the passive crossings | at most 50 mV | 0.75 mV | ff_hot_rc_high, low-power | 49.2 mV |
+| Lower corner at ff_hot on a 1.62 V supply | at most 0.5 Hz | 0.253 Hz | wide-band | 0.247 Hz |
+| Residual gain with the inputs shorted | at most -30 dB | -34.5 dB | ss_cold_rc_low | 4.5 dB |
 | Loop phase margin with the settle switches closed | at least 55 deg | 61.3 deg | ss_cold_rc_low | 6.3 deg |
-| Output offset with atb held at 0 V or vdd through 1 kOhm | at most 50 mV | 17.8 mV | ff_hot, low-power | 32.2 mV |
-| vcm shift with atb held at 0 V or vdd through 1 kOhm | at most 5 mV | 0.44 mV | ff_hot_rc_high | 4.56 mV |
+| Output offset 50 ms after a mode change with no rst_n pulse | at most 50 mV | 3.03 mV | ff_hot_rc_high | 47.0 mV |
+| Output offset with atb held at 0 V or vdd through 1 kOhm | at most 50 mV | 1.23 mV | ff_hot, low-power | 48.8 mV |
+| vcm shift with atb held at 0 V or vdd through 1 kOhm | at most 5 mV | 0.61 mV | ss_cold | 4.39 mV |
 | THD, 5 mV-peak sine at 40 Hz, wide-band | at most 0.2% | 0.022% | ff_hot_rc_high | 0.178% |
 | THD, 5 mV-peak sine at 40 Hz, low-power | at most 0.2% | 0.182% | ff_hot_rc_high | 0.018% |
-| Output mean shift under that sine, wide-band | at most 10 mV | 3.31 mV | ff_hot | 6.69 mV |
-| Output mean shift under that sine, low-power | at most 10 mV | 3.56 mV | ff_hot | 6.44 mV |
-| Baseline 50 ms after a 5 mV, 2 ms pulse, input-referred | at most 20 uV | 1.22 uV | ff_hot | 18.8 uV |
+| Output mean shift under that sine, wide-band | at most 10 mV | 5.77 mV | ff_hot | 4.23 mV |
+| Output mean shift under that sine, low-power | at most 10 mV | 6.07 mV | ff_hot | 3.93 mV |
+| Baseline 50 ms after a 5 mV, 2 ms pulse, input-referred | at most 20 uV | 3.83 uV | ff_hot | 16.2 uV |
 | Output peak of that pulse | at least 0.45 V | 0.499 V | ff_hot | 0.049 V |
-| CMRR with 100 mV peak of 50 Hz on both electrodes, wide-band, 4 samples | at least 60 dB | 75.3 dB | ss_cold | 15.3 dB |
-| The same, low-power, 4 samples | at least 60 dB | 79.4 dB | ss_cold | 19.4 dB |
-| The same at the passive crossings | at least 60 dB | 85.0 dB | ss_cold_rc_low | 25.0 dB |
+| CMRR with 100 mV peak of 50 Hz on both electrodes, wide-band, 4 samples | at least 60 dB | 73.2 dB | ss_cold | 13.2 dB |
+| The same, low-power, 4 samples | at least 60 dB | 79.5 dB | ss_cold | 19.5 dB |
+| The same at the passive crossings | at least 60 dB | 84.7 dB | ff_hot_rc_high | 24.7 dB |
 | Output-stage ratio against tail ratio between modes | at most 5% | 2.48% | ss_cold | 2.52% |
-| Own operating point, out from vdd/2, 30 samples at ff_hot and ff_hot_rc_high | at most 50 mV | 12.5 mV | ff_hot, low-power | 37.5 mV |
-| The same at tt and 60 C | at most 50 mV | 14.2 mV | low-power | 35.8 mV |
-| The same at tt and 27 or 37 C (open, signoff/pending) | at most 50 mV | 127 mV | 37 C, low-power | not met |
-| Recovery hold after out last left the window | 1 to 5 ms | 3.22 to 4.19 ms | ss_cold_rc_low, ff_hot_rc_high | 0.81 ms |
-| Recovery window edges from vcm, 1.62 V supply | 0.6 to 0.75 V | 0.656 V | ss_cold | 0.056 V |
+| Own operating point, out from vdd/2, 30 samples at ff_hot and ff_hot_rc_high | at most 50 mV | 16.4 mV | ff_hot_rc_high, low-power | 33.6 mV |
+| The same at tt and 60 C | at most 50 mV | 18.9 mV | low-power | 31.1 mV |
+| The same at tt and 27 or 37 C (open, signoff/pending) | at most 50 mV | 638 mV | 27 C, wide-band | not met |
+| Recovery hold after out last left the window | 1 to 5 ms | 3.23 to 4.18 ms | ss_cold_rc_low, ff_hot_rc_high | 0.82 ms |
+| Recovery window edges from vcm, 1.62 V supply | 0.6 to 0.75 V | 0.657 V | ss_cold | 0.057 V |
 | Recovery block idle current | at most 1 uA | 0.52 uA | ff_hot | 0.48 uA |
-| Baseline 50 ms after a 700 mV, 2 ms pacemaker pulse, input-referred | at most 100 uV | 33.8 uV | ss_cold | 66.2 uV |
-| The same after 100 mV, 2 ms | at most 100 uV | 11.6 uV | ss_cold_rc_low | 88.4 uV |
-| The same after 2 mV, 0.1 ms | at most 20 uV | 1.30 uV | ff_hot | 18.7 uV |
-| The same after a clipping 20 mV, 2 ms pulse, both modes | at most 100 uV | 11.1 uV | ff_hot_rc_high, low-power | 88.9 uV |
-| Output shift 250 ms after a lasting 300 mV electrode step, both modes | at most 50 mV | 4.99 mV | ff_hot, low-power | 45.0 mV |
-| Times recovery fires during the 5 mV sine and the 5 mV pulse | 0 | 0 | | |
+| Baseline 150 ms after a 700 mV, 2 ms pacemaker pulse, input-referred | at most 100 uV | 6.26 uV | tt | 93.7 uV |
+| The same after 100 mV, 2 ms | at most 100 uV | 0.94 uV | ss_cold_rc_low | 99.1 uV |
+| The same after 2 mV, 0.1 ms | at most 20 uV | 3.62 uV | ff_hot | 16.4 uV |
+| The same after a clipping 20 mV, 2 ms pulse, both modes | at most 100 uV | 1.12 uV | ss_cold_rc_low | 98.9 uV |
+| Output shift 250 ms after a lasting 300 mV electrode step, both modes | at most 50 mV | 0.39 mV | ff_hot, low-power | 49.6 mV |
+| Times recovery fires during the 5 mV sine and the 5 mV pulse, and after a release at the sine's crest | 0 | 0 | | |
+| Times recovery fires from 100 ms after a 300 mV step's trip, and after an rst_n release at a crest, under a 5 mV 50 Hz sine, both modes | 0 | 0 | | |
+| Output mean at the end of the restore phase, under that sine | at most 50 mV | 24.2 mV | ss_cold_rc_low, low-power | 25.8 mV |
+| Element bias reference node from vcm 1 ms after the power-up release | at most 5 mV | 3.88 mV | ff_hot, low-power | 1.12 mV |
+| The same after the rst_n pulse that follows a 1.62 to 1.98 V supply step (tt, ff_hot) | at most 5 mV | 4.01 mV | tt | 0.99 mV |
+| Gain change 250 ms after a lasting +/-300 mV common-mode step, wide-band | at most 0.1 dB | 0.027 dB | ff_hot_rc_high | 0.073 dB |
+| The same, low-power | at most 0.1 dB | 0.037 dB | ff_hot_rc_high | 0.063 dB |
+| Times recovery fires after that step | at most 1 | 1 | every corner | 0 |
 
-At tt and 27 or 37 C ngspice finds no operating point in 12 of the 120 mismatch runs of the
-operating-point bench, and the figure of its transient fallback stands for them; the 108 runs
-that converge are within 12.1 mV. These two rows are the open items of signoff/pending
+At tt and 27 or 37 C ngspice finds no operating point in 10 of the 120 mismatch runs of the
+operating-point bench, and the figure of its transient fallback stands for them; the 110 runs
+that converge are within 14.2 mV. These two rows are the open items of signoff/pending
 (doc/failures.rst, "Operating point not solved at tt and 27 or 37 C").
 
 `signoff run signoff/opamp.toml` ends SIGNOFF PASS: Magic DRC, the kit's KLayout deck, netgen
 LVS and the extraction pass on the drawn core (39,707 um2, doc/opamp_layout.png), and opamp_pm
 holds at every corner in both modes. `signoff run signoff/biopreamp.toml` ends SIGNOFF OPEN:
 every locked row and every row of the project's own is met except the two pending rows above,
-and the four planted faults of that configuration are caught. CI needs 29.5 to 32 minutes
-(clean-clone runs at 9fce4a2 and 6e09e85), against the 25 asked for in issue 10
-(doc/failures.rst, "CI time and make typical in CI").
+and the five planted faults of that configuration are caught. CI needs 27.2 minutes (clean-clone
+run at e59f408), against the 30 asked for in issue 16 (doc/failures.rst, "CI time and make
+typical in CI").
 
 The model rows compare the Verilog-A model (model/biopreamp.va) with the transistor channel at
 each corner, from parameters that the model bench derives there. The mode register's figures come
