@@ -99,7 +99,7 @@ records: spice layout records-model
 	$(SIGNOFF) sim signoff/records/records.toml opamp_op --schematic --corner tt,ss_cold,ff_hot,ff_hot_rc_high,ss_cold_rc_low --at mode=1,0 --out build/records/margins
 	$(SIGNOFF) sim signoff/records/records.toml hold_long --corner ff_hot --at temp=85 --at mode=1,0 --out build/records/hold_long_hot
 	$(SIGNOFF) sim signoff/records/records.toml hold_long --corner tt --at temp=37 --at mode=1,0 --out build/records/hold_long_tt37
-	$(SIGNOFF) sim signoff/records/records.toml hold_days --corner tt --out build/records/hold_days
+	$(SIGNOFF) sim signoff/records/records.toml hold_days --corner tt --at temp=27,37 --at mode=1,0 --out build/records/hold_days
 
 # the model's long records, from a card that the model bench derives at tt
 records-model: spice layout

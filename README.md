@@ -160,8 +160,9 @@ too, since the channel simulates the routed netlist):
     make flow
 
 Run the mismatch records that are too long for CI (gain, injection and settle-loop margin with
-30 samples at ss_cold and ff_hot, output offset with 30 samples at the passive crossings) and the
-op-amp's saturation margins on its schematic, and the model's 10 s ECG-like record and full-band
+30 samples at ss_cold and ff_hot, output offset with 30 samples at the passive crossings), the
+operating point a day (1e5 s) after the settle pulse at tt, 27 and 37 C, on 7 mismatch samples,
+up to an hour a run, the op-amp's saturation margins on its schematic, and the model's 10 s ECG-like record and full-band
 noise spectrum (`make records-model`, which writes doc/model_records.rst):
 
     make records
