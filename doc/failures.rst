@@ -335,7 +335,18 @@ solver's path and not the circuit.
    all-zero start took 18 to 24 minutes a run. benches/hold_days.sp instead solves the settled
    state (settle asserted), releases settle at 200 us and runs 1e5 s, about ten times the
    longest time constant on p and n at 27 C, and reads out's end state and its movement over
-   the last tenth. HOLDDAYS_RESULT
+   the last tenth. Runs of ``signoff sim signoff/records/records.toml hold_days`` on the working
+   tree at 5447c59, whose channel is that of e59f408, nominal matching: out ended 61.9 mV from vdd/2 at 27 C in low-power mode
+   (over the 50 mV limit) and 26.4 mV in wide-band mode, 4.5 and 8.4 mV at 37 C; its movement
+   over the last tenth was at most 1.85 mV peak to peak (27 C, wide-band), and its mean moved by
+   at most 0.20 mV from the tenth before, so the end states no longer move. Samples 1, 2, 5 and
+   6 at 27 C in wide-band mode ended within 14.4 mV, moving at most 0.32 mV. Samples 3, 4 and 7,
+   the first two of which fall back in dc_hold_room, were still running after 24 to 55 minutes
+   when this session ended, and have no figure. A run took 12 to 40 minutes of one core. The end
+   state depends on the integration: with a largest step of 10 s, before commit 2fff96a gave it
+   1 s, the same low-power run at 27 C ended 4.9 mV from vdd/2 but still moved 4.6 mV over its
+   last tenth, and the wide-band run at 27 C stopped at the release. So the transient does not
+   settle the question either, and the rows stay pending with this record beside them.
 
 Issue 16 put the restore block and the common-mode watch into the channel. In the clean-clone
 run at 18955c2 26 of the 180 runs at tt fell back at 1000 Newton iterations, 25 of the 120 at 27
