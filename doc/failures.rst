@@ -340,9 +340,10 @@ solver's path and not the circuit.
    (over the 50 mV limit) and 26.4 mV in wide-band mode, 4.5 and 8.4 mV at 37 C; its movement
    over the last tenth was at most 1.85 mV peak to peak (27 C, wide-band), and its mean moved by
    at most 0.20 mV from the tenth before, so the end states no longer move. Samples 1, 2, 5 and
-   6 at 27 C in wide-band mode ended within 14.4 mV, moving at most 0.32 mV. Samples 3, 4 and 7,
-   the first two of which fall back in dc_hold_room, were still running after 24 to 55 minutes
-   when this session ended, and have no figure. A run took 12 to 40 minutes of one core. The end
+   6 at 27 C in wide-band mode ended within 14.4 mV, moving at most 0.32 mV, and sample 3, whose
+   operating point falls back in dc_hold_room (71.8 mV), ended 1.0 mV from vdd/2, moving 1.0 mV.
+   Samples 4 and 7 (7 also falls back there, at 105 mV) were still running after 72 and 43
+   minutes when this session ended, and have no figure. A run took 12 to 60 minutes of one core. The end
    state depends on the integration: with a largest step of 10 s, before commit 2fff96a gave it
    1 s, the same low-power run at 27 C ended 4.9 mV from vdd/2 but still moved 4.6 mV over its
    last tenth, and the wide-band run at 27 C stopped at the release. So the transient does not
