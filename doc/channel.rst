@@ -131,7 +131,7 @@ signal and moves the mean.
 
    * - Corner
      - Elements let go after the release
-     - Out's mean after the phase, 5 mV-peak 50 Hz sine
+     - Out's mean after the phase, 5 mV-peak 50 Hz sine, nominal devices
    * - tt
      - about 100 ms
      - within 5.0 mV
@@ -145,9 +145,11 @@ signal and moves the mean.
 The mean that the phase leaves depends on how closely the two elements let go together. With
 equal gate capacitors out's mean was left 14 to 19 mV low at tt, and with the PMOS gate ramped
 1.33 times faster, the ratio of the two elements' slope factors, 72 to 83 mV high. A gp
-capacitor 6% smaller than gn's leaves it within 5 mV at tt. The elements' diffusions face the rails, where at 85 C an n+ junction leaks 0.2 pA, so each element
-reaches n or p through an lvt isolator in a well on vcm that the phase turns off with the
-elements. The isolators add one minimum diffusion to the junctions on p and on n.
+capacitor 6% smaller than gn's leaves it within 5 mV at tt. Device mismatch undoes this trim,
+and at ss_cold_rc_low in low-power mode some mismatch samples fail the restore row's 50 mV
+bound. The elements' diffusions face the rails, where at 85 C an n+ junction leaks 0.2 pA, so
+each element reaches n or p through an lvt isolator in a well on vcm that the phase turns off
+with the elements. The isolators add one minimum diffusion to the junctions on p and on n.
 
 The transient benches start their events 150 ms after the power-up release, once the restore
 phase of that release is over, and the overload rows read the baseline 150 ms after recover's

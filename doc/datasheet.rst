@@ -131,9 +131,11 @@ switches open 17 to 55 us after settle is released.
 **Restore phase.** Every release of the settle switches, after rst_n, the settle bit or a
 recovery, stores the electrodes' instantaneous input on the input capacitors. Each release is
 therefore followed by a restore phase: elements across Cf and from p to vcm start strong and fade
-over 55 to 130 ms, so out returns to the signal's mean, and the channel's lower corner falls
-from kilohertz to its final millihertz within about 70 ms. Signals in the first 100 ms after a
-release are high-passed; a measurement through the test port waits 100 ms after a release.
+over 55 to 130 ms, so out returns to the signal's mean on nominal devices. Device mismatch can
+leave the mean more than 50 mV away at ss_cold, where it stays for hours. The channel's lower
+corner falls from kilohertz to its final millihertz within about 70 ms. Signals in the first
+100 ms after a release are high-passed; a measurement through the test port waits 100 ms after a
+release.
 
 **Overload recovery.** The channel restores itself. When out leaves a window of 9/22 of vdd about
 vcm (0.66 V at 1.62 V, 0.81 V at 1.98 V), recover closes the settle switches at once and holds

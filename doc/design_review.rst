@@ -408,6 +408,13 @@ so, and from the clean-clone CI run named at the end of this section otherwise.
        in both modes.
      - cm_step bench, rows cm_step_wb, cm_step_lp, cm_step_trips
      - met
+   * - DR-33
+     - Device mismatch undoes the gp trim, so some samples at ss_cold_rc_low, low-power, leave
+       out's mean beyond 50 mV.
+     - minor
+     - No circuit change. The documents say the figure holds on nominal devices.
+     - chatter bench, nominal devices only
+     - documented
 
 The clean-clone CI run at e59f408, with an empty HOME on 8 cores, ended with exit 0 in 27.2
 minutes: SIGNOFF OPEN for the channel, whose only open rows are dc_hold_room and its convergence

@@ -105,7 +105,7 @@ datasheet's table, doc/datasheet_table.rst):
 | Output shift 250 ms after a lasting 300 mV electrode step, both modes | at most 50 mV | 0.39 mV | ff_hot, low-power | 49.6 mV |
 | Times recovery fires during the 5 mV sine and the 5 mV pulse, and after a release at the sine's crest | 0 | 0 | | |
 | Times recovery fires from 100 ms after a 300 mV step's trip, and after an rst_n release at a crest, under a 5 mV 50 Hz sine, both modes | 0 | 0 | | |
-| Output mean at the end of the restore phase, under that sine | at most 50 mV | 24.2 mV | ss_cold_rc_low, low-power | 25.8 mV |
+| Output mean at the end of the restore phase, under that sine, nominal devices (fails on some mismatch samples at ss_cold_rc_low) | at most 50 mV | 24.2 mV | ss_cold_rc_low, low-power | 25.8 mV |
 | Element bias reference node from vcm 1 ms after the power-up release | at most 5 mV | 3.88 mV | ff_hot, low-power | 1.12 mV |
 | The same after the rst_n pulse that follows a 1.62 to 1.98 V supply step (tt, ff_hot) | at most 5 mV | 4.01 mV | tt | 0.99 mV |
 | Gain change 250 ms after a lasting +/-300 mV common-mode step, wide-band | at most 0.1 dB | 0.027 dB | ff_hot_rc_high | 0.073 dB |
